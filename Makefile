@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYP_DIR := build/signoff/invif.sim.typ/spec/typ/tt
 
-.PHONY: all typ transconductor unit test signoff clean
+.PHONY: all typ transconductor headroom unit test signoff clean gnuplot
 all: netlists unit
 
 include mk/netlists.mk
@@ -15,13 +15,29 @@ unit: netlists
 	$(TCLSH) tests/all.tcl
 
 # Trimmed at tt, both sequences from 0.5 to 3.5 MHz
-typ: netlists
+typ: netlists gnuplot
 	$(SIGNOFF) sim signoff/invif.toml typ --corner tt
 	gnuplot -e "datafile='$(TYP_DIR)/typ_response.txt'; output='doc/typ_response.png'" doc/typ_response.gp
+
+# As root we install gnuplot the way .ci/run installs its packages; anyone
+# else gets one line naming the package.
+gnuplot:
+	@command -v gnuplot >/dev/null 2>&1 || { \
+	  if [ "$$(id -u)" = 0 ] && command -v apt-get >/dev/null 2>&1; then \
+	    echo "make: installing the Debian package gnuplot-nox"; \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >/dev/null; \
+	  else \
+	    echo "make typ needs gnuplot: install the Debian package gnuplot-nox" >&2; exit 1; \
+	  fi; }
+	@command -v gnuplot >/dev/null 2>&1 || { echo "make: gnuplot-nox did not install" >&2; exit 1; }
 
 # One unit at every corner, for the budgets
 transconductor: netlists
 	$(SIGNOFF) sim signoff/invif.toml transconductor --corner tt,ss_hot,ss_cold,ff_cold
+
+# Saturation margins of the cmfb and the tails at every corner, on the schematic
+headroom: netlists
+	$(SIGNOFF) sim signoff/invif.toml headroom --schematic --corner tt,ss_hot,ss_cold,ff_cold
 
 # Every configuration, whole; a missed row that stands in signoff/pending keeps it OPEN
 signoff: netlists

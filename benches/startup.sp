@@ -25,10 +25,11 @@ CLQN qoutn 0 1p
 set num_threads=1
 unset wr_vecnames
 unset wr_singlescale
-save vdd#branch xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n ioutp ioutn qoutp qoutn
+save vdd#branch xf.vcm xf.i1p xf.i1n xf.q1p xf.q1n xf.i2p xf.i2n xf.q2p xf.q2n ioutp ioutn qoutp qoutn
 tran 10n 100u 0 20n uic
 
 let idd = -i(vdd)
+let vcm = v(xf.vcm)
 let cm_i1 = (v(xf.i1p) + v(xf.i1n)) / 2
 let cm_q1 = (v(xf.q1p) + v(xf.q1n)) / 2
 let cm_i2 = (v(xf.i2p) + v(xf.i2n)) / 2
@@ -41,6 +42,6 @@ let dm_i2 = v(xf.i2p) - v(xf.i2n)
 let dm_q2 = v(xf.q2p) - v(xf.q2n)
 let dm_i3 = v(ioutp) - v(ioutn)
 let dm_q3 = v(qoutp) - v(qoutn)
-wrdata startup.txt idd cm_i1 cm_q1 cm_i2 cm_q2 cm_i3 cm_q3 dm_i1 dm_q1 dm_i2 dm_q2 dm_i3 dm_q3
+wrdata startup.txt idd vcm cm_i1 cm_q1 cm_i2 cm_q2 cm_i3 cm_q3 dm_i1 dm_q1 dm_i2 dm_q2 dm_i3 dm_q3
 .endc
 .end

@@ -154,7 +154,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1040 -220 2 1 {name=RB
 W=1.41
-L=64.5
+L=62.5
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -258,7 +258,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1320 -560 2 1 {name=RR
 W=0.69
-L=105
+L=120
 model=res_high_po
 spiceprefix=X
 mult=1}
