@@ -9,11 +9,11 @@ MS1 is a weak pull-up (L=8; L=20 has no valid model bin
 at ss -20 C). MS2 pulls pd down while su is high, and MS3
 turns it off once the core runs. MS2 source goes to vss, not
 to vbn: tied to vbn the core latched at low current at ss -20 C.} 80 -900 0 0 0.3 0.3 {}
-T {Constant-gm core, 5.5 uA in weak inversion
-MN1/MN2 1:8 with RB 64.5 um (about 15 kohm); vbn is the
+T {Constant-gm core, 5.7 uA in weak inversion
+MN1/MN2 1:8 with RB 62.5 um (about 14.4 kohm); vbn is the
 gate of MN1. MP1/MP2 L=2 for output resistance.} 640 -120 0 0 0.3 0.3 {}
-T {vbp: replica of the fixed load
-at 5.5 uA} 1200 -760 0 0 0.3 0.3 {}
+T {vbp: replica of the fixed load, RR:RF sets its share
+at the core current} 1200 -760 0 0 0.3 0.3 {}
 T {vcm: replica of the input side
 Pair device, degeneration and tail headroom, so
 vcm sits near 1.0 V and tracks the pair Vgs.} 1640 -760 0 0 0.3 0.3 {}

@@ -98,7 +98,7 @@ XS4 n4 b4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.1
 * core
 XMN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMN2 pd vbn rb vss sky130_fd_pr__nfet_01v8 L=1 W=48 nf=4 ad=4.64 as=5.8 pd=32.6 ps=40.6
-XRB rb vss vss sky130_fd_pr__res_high_po W=1.41 L=64.5 mult=1
+XRB rb vss vss sky130_fd_pr__res_high_po W=1.41 L=62.5 mult=1
 XMP1 pd pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMP2 vbn pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * startup
@@ -108,7 +108,7 @@ XMS3 su vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.6
 * vbp replica of the fixed load
 XMN3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMPR vbp vbp rr vdd sky130_fd_pr__pfet_01v8 L=0.5 W=11.43 nf=1 ad=3.31 as=3.31 pd=23.4 ps=23.4
-XRR vdd rr vss sky130_fd_pr__res_high_po W=0.69 L=105 mult=1
+XRR vdd rr vss sky130_fd_pr__res_high_po W=0.69 L=120 mult=1
 * vcm replica of the input side
 XMP3 vcm pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMNV vcm vcm rv vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=2 ad=4.64 as=9.28 pd=34.3 ps=68.6
