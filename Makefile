@@ -5,10 +5,11 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYP_DIR := build/signoff/invif.sim.typ/spec/typ/tt
 
-.PHONY: all typ transconductor headroom unit test signoff clean gnuplot
+.PHONY: all typ transconductor headroom crossings unit test signoff clean gnuplot
 all: netlists unit
 
 include mk/netlists.mk
+include mk/layout.mk
 
 unit: netlists
 	$(TCLSH) tests/netlist_check.tcl
@@ -39,8 +40,20 @@ transconductor: netlists
 headroom: netlists
 	$(SIGNOFF) sim signoff/invif.toml headroom --schematic --corner tt,ss_hot,ss_cold,ff_cold
 
+# Each block's shortest bench once at the crossings, outside CI; the log is
+# what doc/crossings.rst records
+CROSSINGS := ss_cold_low,ff_hot_low,ss_hot_low,ff_cold_high
+crossings: netlists layout
+	@mkdir -p build
+	@status=0; \
+	{ for bench in startup cmfb transconductor fc im3; do \
+	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $(CROSSINGS) || status=1; \
+	  done; \
+	  $(SIGNOFF) sim crossings/crossings.toml headroom --schematic --corner $(CROSSINGS) || status=1; \
+	  exit $$status; } > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
+
 # Every configuration, whole; a missed row that stands in signoff/pending keeps it OPEN
-signoff: netlists
+signoff: netlists layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \

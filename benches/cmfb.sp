@@ -1,6 +1,4 @@
 * cmfb loop margin
-.include netlist/integrator.spice
-.include netlist/complex_section.spice
 
 * supply, trim at code 31
 VDD vdd 0 {vdd}

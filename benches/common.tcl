@@ -3,6 +3,9 @@
 namespace eval bench {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable runs 0
+
+    # the circuit under test: the whole filter, or one section (bench section)
+    variable dut invif
 }
 
 source [file join $bench::root lib measure.tcl]
@@ -21,16 +24,16 @@ proc bench::vdd {} {
 
 # Every deck of a bench holds this text and differs only in the .param values,
 # so one seed gives one mismatch draw in the trim deck and the measurement deck.
+# Every deck of a bench holds this text and differs only in the .param values,
+# so one seed gives one mismatch draw in the trim deck and the measurement deck.
 proc bench::circuit {params} {
-    variable root
+    variable dut
     set defaults {code 12 acm 0 qac -90 ha 0 hb 0 fa 2e6 fb 2e6 qtr 0}
     set values [dict merge $defaults $params]
-    set text "* invif with mixer drive and next-stage load\n"
+    set text "* $dut with mixer drive and next-stage load\n"
     append text ".include [bench::setting HEADER]\n"
     append text ".include [bench::setting NETLIST]\n"
-    foreach block {integrator complex_section invif} {
-        append text ".include [file join $root netlist $block.spice]\n"
-    }
+    append text [bench::above]
     append text ".param"
     dict for {name value} $values {
         append text " $name=$value"
@@ -59,7 +62,29 @@ RSIP sip iinp 1k
 RSIN sin iinn 1k
 RSQP sqp qinp 1k
 RSQN sqn qinn 1k
+}
+    append text [bench::under_test]
+    return $text
+}
 
+# Netlists above the listed cells: the filter's top level only, because the
+# section is drawn and listed
+proc bench::above {} {
+    variable root
+    variable dut
+    if {$dut eq "invif"} {
+        return ".include [file join $root netlist invif.spice]\n"
+    }
+    return ""
+}
+
+# The filter with the next stage's input on its outputs, or one drawn section
+# loaded with a second one, as the next section's input
+proc bench::under_test {} {
+    variable dut
+    switch -- $dut {
+        invif {
+            return {
 XF iinp iinn qinp qinn ioutp ioutn qoutp qoutn trim0 trim1 trim2 trim3 trim4 vdd 0 invif
 
 * next stage's input and routing
@@ -68,7 +93,34 @@ CLIN ioutn 0 1p
 CLQP qoutp 0 1p
 CLQN qoutn 0 1p
 }
-    return $text
+        }
+        section {
+            return {
+XB vbn vbp vcm vdd 0 bias_gen
+X1 iinp iinn qinp qinn ioutp ioutn qoutp qoutn i1cmfb i1cmfb q1cmfb q1cmfb trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
+
+* the next section, as the load, with the stage after it
+X2 ioutp ioutn qoutp qoutn i2p i2n q2p q2n i2cmfb i2cmfb q2cmfb q2cmfb trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
+CL2IP i2p 0 1p
+CL2IN i2n 0 1p
+CL2QP q2p 0 1p
+CL2QN q2n 0 1p
+
+* estimated wire load on the shared lines, as in invif
+CWBN vbn 0 1p
+CWBP vbp 0 1p
+CWCM vcm 0 0.5p
+CWT0 trim0 0 0.5p
+CWT1 trim1 0 0.5p
+CWT2 trim2 0 0.5p
+CWT3 trim3 0 0.5p
+CWT4 trim4 0 0.5p
+}
+        }
+        default {
+            error "bench: unknown circuit under test '$dut'"
+        }
+    }
 }
 
 proc bench::bits {code} {
@@ -169,6 +221,36 @@ proc bench::trim {} {
     set code [trim::pick [bench::trim_phases]]
     puts stderr "trim: code $code at [bench::setting CORNER]"
     return $code
+}
+
+# Least IRR of the I and Q outputs from 1.5 to 2.5 MHz at a code, from AC
+# runs with either sequence
+proc bench::irr_min {name code} {
+    set control {set wr_singlescale
+ac lin 101 1.5e6 2.5e6
+let hi = v(ioutp)-v(ioutn)
+let hq = v(qoutp)-v(qoutn)
+wrdata NAME_pos.txt hi hq
+alter @vqp1[acphase] = 90
+alter @vqn1[acphase] = 270
+ac lin 101 1.5e6 2.5e6
+let hi = v(ioutp)-v(ioutn)
+let hq = v(qoutp)-v(qoutn)
+wrdata NAME_neg.txt hi hq}
+    bench::run $name [list code $code acm 0.5 qac -90] [string map [list NAME $name] $control]
+
+    foreach sequence {pos neg} {
+        set freqs {}
+        set out($sequence,I) {}
+        set out($sequence,Q) {}
+        foreach row [bench::table ${name}_$sequence.txt 5] {
+            lassign $row frequency ire iim qre qim
+            lappend freqs $frequency
+            lappend out($sequence,I) [list $ire $iim]
+            lappend out($sequence,Q) [list $qre $qim]
+        }
+    }
+    return [measure::irr_min_db $freqs $out(pos,I) $out(neg,I) $out(pos,Q) $out(neg,Q) 1.5e6 2.5e6]
 }
 
 # Input-referred noise of the I output over the wanted channel's gain. The

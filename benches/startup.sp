@@ -1,6 +1,4 @@
 * start-up from a supply ramp
-.include netlist/integrator.spice
-.include netlist/complex_section.spice
 .include netlist/invif.spice
 
 * supply ramp, trim code 12 wired to the rails

@@ -1,4 +1,5 @@
 * transconductor unit
+.include build/netlist/transconductor.spice
 VDD vdd 0 {vdd}
 XB vbn vbp vcm vdd 0 bias_gen
 EBUF vcm_buffered 0 vcm 0 1

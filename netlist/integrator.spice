@@ -16,9 +16,4 @@ XCM outp outn vcm cmfb_out vbn vdd vss cmfb
 
 XTP outp b0 b1 b2 b3 b4 vss trim_cap
 XTN outn b0 b1 b2 b3 b4 vss trim_cap
-
-* estimated wire load until drawn
-CWP outp vss 0.3p
-CWN outn vss 0.3p
-CWF cmfb_out vss 0.05p
 .ends

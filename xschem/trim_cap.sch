@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Fixed part, 24 units of 0.40 pF
+T {Fixed part, 20 units of 0.40 pF
 W = L = 14 um: 2 fF/um2 plus the kit's width bias. The top plate (c0) is
 the node; the bottom plate (c1) goes to vss or to the leg switch.} 360 -200 0 0 0.3 0.3 {}
 T {Binary trim bank, 1 + 2 + 4 + 8 + 16 units} 360 310 0 0 0.3 0.3 {}
@@ -76,14 +76,6 @@ N 1320 140 1320 170 {lab=top}
 N 1320 230 1320 260 {lab=vss}
 N 1480 140 1480 170 {lab=top}
 N 1480 230 1480 260 {lab=vss}
-N 1640 140 1640 170 {lab=top}
-N 1640 230 1640 260 {lab=vss}
-N 1800 140 1800 170 {lab=top}
-N 1800 230 1800 260 {lab=vss}
-N 1960 140 1960 170 {lab=top}
-N 1960 230 1960 260 {lab=vss}
-N 2120 140 2120 170 {lab=top}
-N 2120 230 2120 260 {lab=vss}
 N 80 140 360 140 {lab=top}
 N 360 140 520 140 {lab=top}
 N 520 140 680 140 {lab=top}
@@ -92,10 +84,6 @@ N 840 140 1000 140 {lab=top}
 N 1000 140 1160 140 {lab=top}
 N 1160 140 1320 140 {lab=top}
 N 1320 140 1480 140 {lab=top}
-N 1480 140 1640 140 {lab=top}
-N 1640 140 1800 140 {lab=top}
-N 1800 140 1960 140 {lab=top}
-N 1960 140 2120 140 {lab=top}
 N 360 260 520 260 {lab=vss}
 N 520 260 680 260 {lab=vss}
 N 680 260 840 260 {lab=vss}
@@ -103,11 +91,7 @@ N 840 260 1000 260 {lab=vss}
 N 1000 260 1160 260 {lab=vss}
 N 1160 260 1320 260 {lab=vss}
 N 1320 260 1480 260 {lab=vss}
-N 1480 260 1640 260 {lab=vss}
-N 1640 260 1800 260 {lab=vss}
-N 1800 260 1960 260 {lab=vss}
-N 1960 260 2120 260 {lab=vss}
-N 2120 260 2200 260 {lab=vss}
+N 1480 260 2200 260 {lab=vss}
 N 360 420 360 450 {lab=top}
 N 360 510 360 540 {lab=n0}
 N 80 420 360 420 {lab=top}
@@ -308,10 +292,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=CF17 model=cap_mim_m3_1 W=1
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 200 0 0 {name=CF18 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 200 0 0 {name=CF19 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 200 0 0 {name=CF20 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 200 0 0 {name=CF21 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=CF22 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 200 0 0 {name=CF23 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2120 200 0 0 {name=CF24 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 480 0 0 {name=C0_1 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 180 630 0 0 {name=S0
 W=0.5

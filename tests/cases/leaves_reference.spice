@@ -52,10 +52,7 @@ XCF17 top vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 XCF18 top vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 XCF19 top vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 XCF20 top vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
-XCF21 top vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
-XCF22 top vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
-XCF23 top vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
-XCF24 top vss sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
+
 XC0_1 top n0 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 XS0 n0 b0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC1_1 top n1 sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
