@@ -5,7 +5,7 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYP_DIR := build/signoff/invif.sim.typ/spec/typ/tt
 
-.PHONY: all typ transconductor headroom crossings unit test signoff clean gnuplot
+.PHONY: all typ transconductor headroom crossings picture unit test signoff clean gnuplot
 all: netlists unit
 
 include mk/netlists.mk
@@ -39,6 +39,11 @@ transconductor: netlists
 # Saturation margins of the cmfb and the tails at every corner, on the schematic
 headroom: netlists
 	$(SIGNOFF) sim signoff/invif.toml headroom --schematic --corner tt,ss_hot,ss_cold,ff_cold
+
+# The drawn section as a picture, with the kit's layer colours
+PYTHON_EXE ?= python3
+picture: layout
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/complex_section.gds doc/layout.png
 
 # Each block's shortest bench once at the crossings, outside CI; the log is
 # what doc/crossings.rst records

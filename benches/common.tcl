@@ -67,15 +67,15 @@ RSQN sqn qinn 1k
     return $text
 }
 
-# Netlists above the listed cells: the filter's top level only, because the
-# section is drawn and listed
+# Netlists beside the listed cells: the filter's top level, or for the
+# section alone the schematic of its bias, which is not drawn
 proc bench::above {} {
     variable root
     variable dut
     if {$dut eq "invif"} {
         return ".include [file join $root netlist invif.spice]\n"
     }
-    return ""
+    return ".include [file join $root build netlist bias_gen.spice]\n"
 }
 
 # The filter with the next stage's input on its outputs, or one drawn section

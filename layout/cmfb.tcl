@@ -16,7 +16,7 @@ namespace eval cmfb {
         mpa {kind pfet w 8    l 1    nf 1}
         mpb {kind pfet w 8    l 1    nf 1}
         mpd {kind pfet w 5.33 l 0.5  nf 1}
-        rl  {kind res_high_po_1p41 w 1.41 l 22.5 segments 4}
+        rl  {kind res_high_po_1p41 w 1.41 l 21.6 segments 4}
         rd  {kind res_high_po_0p69 w 0.69 l 26   segments 8}
     }
 

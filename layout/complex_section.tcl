@@ -39,6 +39,15 @@ proc section::via {kind x y} {
     sky130::${kind}_draw
 }
 
+# Start a cell empty: load reads a .mag of that name from disk if there is one
+proc section::fresh {cell} {
+    load $cell -silent
+    box -2000um -2000um 2000um 2000um
+    select area
+    delete
+    select clear
+}
+
 proc section::place {cell x y {orientation ""}} {
     box [um $x] [um $y] [um $x] [um $y]
     if {$orientation eq ""} {
@@ -67,7 +76,7 @@ proc section::draw_row {unit cmfb} {
     set unit_pins [dict get $unit pins]
     set cmfb_pins [dict get $cmfb pins]
 
-    load integrator_row -silent
+    fresh integrator_row
     for {set k 0} {$k < 3} {incr k} {
         place transconductor [expr {$k * $unit_width}] 0
     }
@@ -98,7 +107,6 @@ proc section::draw_row {unit cmfb} {
     via via2 $x [expr {($c1 + $c2) / 2.0}]
     via via2 $x [expr {($y1 + $y2) / 2.0}]
 
-    save integrator_row
     return [dict create width $width height [dict get $unit height] right $right cmfb_x $cmfb_x]
 }
 
@@ -149,7 +157,7 @@ proc section::draw {} {
     set cmfb_x [dict get $row cmfb_x]
     set row_width [dict get $row width]
 
-    load complex_section -silent
+    fresh complex_section
 
     # I row above the channel, Q row mirrored below it
     place integrator_row 0 $row_offset
@@ -265,7 +273,6 @@ proc section::draw {} {
     pin icmfb_out metal2 [expr {$cmfb_x + $x1}] [{*}$y_i $y1] [expr {$cmfb_x + $x2}] [{*}$y_i $y2]
     pin qcmfb_out metal2 [expr {$cmfb_x + $x1}] [{*}$y_q $y2] [expr {$cmfb_x + $x2}] [{*}$y_q $y1]
 
-    save complex_section
 }
 
 # Middle of the array's four output pins, in the array's own coordinates

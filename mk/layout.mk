@@ -1,4 +1,6 @@
-# The drawn section: Magic writes the GDS, and the LVS schematic gathers its levels
+# The drawn section: Magic writes the GDS, and the LVS schematic gathers its levels.
+# Magic runs in an empty folder, because load takes any .mag of the same name
+# from the working folder and the drawing would land on top of it.
 
 LAYOUT_DIR := build/layout
 LAYOUT_SCRIPTS := $(filter-out layout/extract.tcl layout/fingers.tcl,$(wildcard layout/*.tcl))
@@ -12,11 +14,11 @@ layout: $(LAYOUT_DIR)/complex_section.gds $(LAYOUT_DIR)/complex_section.spice \
 
 $(LAYOUT_DIR)/complex_section.gds: $(LAYOUT_SCRIPTS)
 	@test -f "$(MAGICRC)" || { echo "$@: no magicrc at '$(MAGICRC)', is PDK_ROOT set?" >&2; exit 1; }
-	@mkdir -p $(LAYOUT_DIR)
-	@rm -f $@
-	cd $(LAYOUT_DIR) && LAYOUT_DIR=$(abspath $(LAYOUT_DIR)) magic -dnull -noconsole \
-	  -rcfile $(MAGICRC) $(abspath layout/write_gds.tcl) > magic.log 2>&1 || \
-	  { tail -20 magic.log >&2; exit 1; }
+	@rm -rf $@ $(LAYOUT_DIR)/magic
+	@mkdir -p $(LAYOUT_DIR)/magic
+	cd $(LAYOUT_DIR)/magic && LAYOUT_DIR=$(abspath $(LAYOUT_DIR)) magic -dnull -noconsole \
+	  -rcfile $(MAGICRC) $(abspath layout/write_gds.tcl) > ../magic.log 2>&1 || \
+	  { tail -20 ../magic.log >&2; exit 1; }
 	@test -s $@ || { echo "$@: Magic wrote no GDS, see $(LAYOUT_DIR)/magic.log" >&2; exit 1; }
 
 # the netlist that the benches simulate

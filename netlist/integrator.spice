@@ -9,8 +9,13 @@ XGI inp inn outp outn cmfb_in vbp vbn vdd vss transconductor
 XGC1 crossp crossn outp outn cmfb_in vbp vbn vdd vss transconductor
 XGC2 crossp crossn outp outn cmfb_in vbp vbn vdd vss transconductor
 
-* loss: RL = 20 kohm with the units' output conductance sets fp near 0.98 MHz
-XRL outp outn vss sky130_fd_pr__res_high_po W=1.41 L=90 mult=1
+* loss: RL with the units' output conductance sets fp near 0.98 MHz. Drawn
+* as four segments, each with its own contact heads; 4 x 21.6 um comes to the
+* 21.0 kohm of one 90 um resistor.
+XRL1 outp rl1 vss sky130_fd_pr__res_high_po W=1.41 L=21.6 mult=1
+XRL2 rl1 rl2 vss sky130_fd_pr__res_high_po W=1.41 L=21.6 mult=1
+XRL3 rl2 rl3 vss sky130_fd_pr__res_high_po W=1.41 L=21.6 mult=1
+XRL4 rl3 outn vss sky130_fd_pr__res_high_po W=1.41 L=21.6 mult=1
 
 XCM outp outn vcm cmfb_out vbn vdd vss cmfb
 

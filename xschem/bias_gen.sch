@@ -16,7 +16,8 @@ T {vbp: replica of the fixed load, RR:RF sets its share
 at the core current} 1200 -760 0 0 0.3 0.3 {}
 T {vcm: replica of the input side
 Pair device, degeneration and tail headroom, so
-vcm sits near 1.0 V and tracks the pair Vgs.} 1640 -760 0 0 0.3 0.3 {}
+vcm sits near 1.0 V and tracks the pair Vgs. RV 300 um
+keeps the loads out of triode at ss, 85 C, 1.62 V.} 1640 -760 0 0 0.3 0.3 {}
 N 120 -640 200 -640 {lab=vdd}
 N 200 -640 760 -640 {lab=vdd}
 N 760 -640 1040 -640 {lab=vdd}
@@ -243,8 +244,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -440 0 0 {name=MPR
-W=11.43
-L=0.5
+W=22.86
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -258,7 +259,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1320 -560 2 1 {name=RR
 W=0.69
-L=120
+L=105
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -292,7 +293,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1760 -220 2 1 {name=RV
 W=1.41
-L=330
+L=300
 model=res_high_po
 spiceprefix=X
 mult=1}

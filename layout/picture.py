@@ -1,0 +1,19 @@
+"""Draw doc/layout.png from the section's GDS with the kit's layer colours."""
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+properties = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds)
+view.load_layer_props(properties)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 1000, 760)
