@@ -1,9 +1,10 @@
 Design notes
 ============
 
-These are the failures we met while building the first cut, each with its
-cause and the fix. Figures come from ngspice on the schematic at the corner
-named, through ``signoff sim`` unless another run is named.
+These are the failures we met while building the filter and drawing its
+first section, each with its cause and the fix. Figures come from ngspice
+at the corner named, through ``signoff sim``, on the schematic unless the
+extracted section or another run is named.
 
 Budget point
 ------------
@@ -114,8 +115,128 @@ Attempt 2
    (0.4 to 0.6 V) and drove its cascode into triode. The tail current fell to
    40 uA and IM3 got worse (-39.8 dBc). The branch was removed.
 
-The row is met on the schematic by 0.2 dB. A third attempt belongs to the
-corner work, with the extracted section.
+Attempt 3
+   The bias core current went up 3.2 % (RB from 64.5 to 62.5 um). At
+   ss_cold IM3 went from -40.2 to -40.67 dBc, and the supply rose from 1.89
+   to 1.957 mW at tt. More current cannot buy the last 0.3 dB alone. With
+   a degeneration loop gain of 5.6, Gm rises by a sixth of a current step,
+   so each 1 % of current buys about 0.15 dB and costs 0.02 mW, and 1 dB
+   would take the supply to 2.02 mW. The CMFB's current cannot move to the
+   units either, because its first stage already limits the common-mode
+   accuracy (see below). The margin came from the common-mode work below, which moved the
+replica MPR to L = 1 um and lowered vcm: IM3 at ss_cold read -42.05 dBc
+on the schematic (-45.1 at ss_hot, -45.9 at tt, -44.4 at ff_cold), and
+-41.81 dBc on the extracted section (-45.05 at ss_hot, -45.70 at tt,
+-44.24 at ff_cold). That is the 1 dB of margin the review asked for.
+
+Output common mode
+------------------
+
+The start-up bench now checks every output common mode against vcm. On the
+schematic the outputs sat 45 mV below vcm at ss_cold and 57 mV below at
+the crossing ss_cold_low (res and cap low), against a 50 mV window. The
+error followed the process corner (ss -45 to -57 mV, tt -17 mV, ff 0 mV)
+and hardly the resistors.
+
+The fixed loads MF run at a source-drain voltage of 0.3 to 0.5 V, while
+their diode replica MPR in bias_gen sits near 0.9 V. At L = 0.5 um the
+kit's pfet has enough DIBL that the replica needs less gate drive at its
+large source-drain voltage than MF needs at its small one, so MF carries
+less than the mirror ratio, most in ss. The CMFB makes up the difference
+through MC, and it can only do so by unbalancing its
+differential-difference pairs, which takes tens of millivolts of error.
+
+Three changes did not work. Wider pairs (W from 2 to 8 um) took the error
+from 57 to 47 mV and cost 7 degrees of cmfb margin at ff_cold. A 1.5 times
+larger pair tail, with MPD and RD scaled to keep vcmfb, changed nothing,
+because the vcmfb swing per millivolt of error stayed the same. RR from 105
+to 120 um gave MF a larger share and centred the error (-22 to +32 mV),
+but it pushed the loads towards triode at ss_hot, where IM3 fell to -37.3
+dBc.
+
+The fix has two parts, both in bias_gen. MPR went to L = 1 um at the same
+W/L (W = 22.86 um), which takes most of the DIBL out of the replica and
+centres the error. RV went from 330 to 300 um, which lowers vcm by 35 to 50
+mV (now 0.99 to 1.10 V over the corners and crossings) and gives the loads
+their headroom back at ss_hot. On the extracted section the error is now
+-23 to +32 mV at the four corners and the four crossings (startup bench).
+Moving MF to L = 1 um as well was tried and undone, because it took IM3 at
+ss_cold back to -40.4 dBc.
+
+One trap cost a round of runs here. ``--schematic`` takes the section's
+schematic from ``build/layout/complex_section.spice``, which only ``make
+layout`` rebuilds, so a leaf cell changed after the last ``make layout`` is
+not what ``signoff sim`` runs. We now rebuild with ``make netlists layout``
+before every bench.
+
+Layout
+------
+
+The section is drawn by ``layout/complex_section.tcl`` from three leaf
+tiles: the transconductor unit (41.6 um wide), the cmfb with RL, and the
+capacitor array. Three units abut in a row, so their metal2 straps join.
+The cmfb tile sits 16 um beyond the row, and the gap carries the output
+risers. The Q row is the I row mirrored about a channel of eight metal2
+tracks, which carries the section inputs and the cross-coupled outputs.
+The array lies to the right, with its output pins facing the channel.
+
+Tiles that did not abut
+   The cmfb tile's vdd strap lies at the height of the units' vcmfb and
+   vbp straps, so abutting them would have shorted three nets. The tile
+   now sits beyond a gap, with explicit bridges for vss, vbn, outp and
+   outn, and a metal3 drop for vdd.
+
+Resistor implant slivers
+   KLayout's DRC found 35 rpm.1a violations (0.33 um wide rpm) in the
+   units' resistor banks of the section, though each tile alone was clean.
+   Magic merges the implant of neighbouring resistors only against the top
+   cell it writes, so in a deeper hierarchy the merge broke into slivers.
+   The section is now written as a flat copy.
+
+Every finger a device
+   signoff's extraction gives each finger its own transistor. The
+   operating point of one section with its load then took 1555 Newton
+   iterations on 4035 equations, against 270 on 1199 for the schematic,
+   and one section bench ran 5 min 20 s against 10 s. Magic's extraction
+   with ``ext2spice merge conservative`` gives a merged group as one device
+   with M, which shares one mismatch draw that the kit sizes for a single
+   finger. ``layout/fingers.tcl`` restates such a group as the schematic
+   draws it (W summed, nf equal to M, junctions summed), and signoff takes
+   that netlist through its ``extracted`` key after matching it to the
+   schematic. The section bench now runs in 42 s.
+
+Capacitance that the trim must cover
+   An off bank unit still couples to its node through its bottom plate's
+   capacitance to the substrate and the wiring, and the top-plate wiring
+   adds to the node. The first extraction put about 0.65 pF of non-MIM
+   capacitance on each node (``signoff extract`` of the array alone), and
+   the trim code at tt fell from 11 to 8. With 24 fixed units no code
+   crossed zero at ss_hot. The array now has 20 fixed units per node, and
+   two mirrored pairs of each node's slots are dummies. The codes are 3 at
+   ss_hot, 4 at ss_cold, 12 at tt and 26 at ff_cold, with a reach of
+   9.9 % at ss_hot and 6.9 % at ff_cold on the extracted section (fc
+   bench, ``signoff sim``).
+
+MIM top plate coverage
+   At the generator's default, Magic's extraction puts 18 fF between each
+   unit's metal4 top plate and its metal3 bottom plate, on top of the MIM
+   model, and about 110 fF between neighbouring I and Q nodes. The units
+   are drawn with ``ccov 20`` (a fifth of the plate contacted), which
+   gives 5.2 fF per unit and 26 to 40 fF from I to Q.
+
+RL in segments
+   RL is drawn as four straight segments in the cmfb tile. Each segment
+   brings its own contact heads, so four segments of 22.5 um read 21.84
+   kohm against 21.01 kohm for one 90 um resistor, and the passband gain
+   rose by 1 dB over three sections. The integrator now has four segments
+   of 21.6 um in its netlist too, which come to 21.0 kohm.
+
+Stale cells
+   Magic's ``load`` takes a ``.mag`` of the same name from the working
+   folder if there is one. A planted fault rebuilt in a copy of the project
+   drew its wiring on top of the old cells and shorted qoutn to qoutp.
+   Magic now runs in an empty folder, and the section's cells are cleared
+   after loading.
 
 Run time
 --------
@@ -138,6 +259,16 @@ Data files in the project root
    ngspice's ``wrdata`` writes to its working directory, and the first irr
    runs left ``trim_*.txt`` in the project root. The benches now run ngspice
    from their run folder.
+
+Start-up bench passed a dead bias
+   The bench took each band around the value at the stop, so a bias that
+   never started (0 uA, flat outputs, zero differential outputs) read 0 us.
+   It now judges the final state against the bias design: the supply
+   current within 25 % of the current designed at the corner, every output
+   common mode within 50 mV of vcm, and vcm from 0.90 to 1.20 V. The
+   designed current is 1.04 mA at 27 C with nominal resistors, scaled by
+   T/R, because the constant-gm core holds kT/(qR). It came within 6 % of
+   the runs at every corner. A dead bias now reads 90 us.
 
 Trim range
 ----------

@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work started, by reviewers who had only
-the requirements and the plan. A second reading of the plan added case 10.
-Each row gives the failing case in short, its severity, what was changed and
-where the project now covers it. "Not built yet" marks a part whose cover
-stands in ``signoff/pending``.
+the requirements and the plan. A second reading of the plan added case S1.
+The landed first cut was then reviewed and run from a clean clone, which
+gave findings 10 to 15. Each row gives the failing case in short, its
+severity, what was changed and where the project now covers it. "Not built
+yet" marks a part whose cover stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +53,9 @@ stands in ``signoff/pending``.
        one unit. A weak-inversion constant-gm bias costs 3 dB at -20 C.
        The filter read -36 dBc at tt and -33 dBc at ss_cold.
      - serious
-     - Id/Gm of 0.52 V at 27 C (26.5 uA per side, Gm 51 uS). The
-       margin at ss_cold is still thin, see ``design_notes.rst``.
+     - Id/Gm of 0.52 V at 27 C (26.5 uA per side, Gm 51 uS). Three
+       attempts to widen the margin at ss_cold are in
+       ``design_notes.rst`` (finding 13).
      - The im3 bench at every corner. The transconductor bench
        (``make transconductor``) prints the unit's IM3 at each corner,
        ss_cold among them.
@@ -70,11 +72,11 @@ stands in ``signoff/pending``.
      - At ss_hot, code 0 offered 17.4 pF against 18.7 pF needed, which
        left 1.3 pF for gates, drains, wire and the output load.
      - serious
-     - 24 fixed units of 0.40 pF plus a 31-unit bank. The measured
-       non-MIM load is about 2.0 pF per node with the 1 pF output load
-       (fc bench at tt, on the schematic).
-     - The fc bench's reach at every corner, on the schematic. The
-       extracted section is not built yet.
+     - A 31-unit bank on fixed units of 0.40 pF. The first cut had 24
+       fixed units and measured about 2.0 pF of non-MIM load per node
+       (fc bench at tt, on the schematic). The drawn array added about 3
+       codes of capacitance, so it now has 20 (finding 14).
+     - The fc bench's reach at every corner, on the extracted section.
    * - 7
      - Output noise over the wanted gain reads sqrt(2) below equal noise
        on both inputs, because half of such noise is image.
@@ -100,7 +102,7 @@ stands in ``signoff/pending``.
        tail sits near 0.2 V at ss_cold.
      - The startup and im3 benches at ss_cold. The crossing runs outside
        CI are not run yet and are listed in ``signoff/pending``.
-   * - 10
+   * - S1
      - fc error and model error are held only by a maximum. A centre at
        1.90 MHz (-5 %) or a model 4 dB low would pass.
      - serious
@@ -108,3 +110,76 @@ stands in ``signoff/pending``.
        ``measure::abs_error_db`` return absolute values.
      - ``tests/measure.test`` checks both signs of each. The fc bench
        uses ``error_pct``. The model bench is not built yet.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 10
+     - The startup bench centred every band on the value at the stop, so a
+       bias that never started (0 uA, outputs flat, differential outputs at
+       zero) read 0 us, and so did a common-mode latch.
+     - serious
+     - The post script judges the final state: the supply current within
+       25 % of the current designed at the corner (1.04 mA at 27 C with
+       nominal resistors, scaled by T/R), every output common mode within
+       50 mV of vcm, and vcm from 0.90 to 1.20 V. Otherwise the figure is
+       the whole run after the ramp, 90 us.
+     - ``tests/startup.test`` (a dead-bias table, a latched table, and the
+       post script itself on both). The planted fault
+       ``tests/faults/no_startup.patch`` (MS2's gate on vss) is caught by
+       the startup row at every corner.
+   * - 11
+     - same_draw compared a deck with itself: both decks held code 12 and
+       the same parameters, and with no mismatch both offsets were zero.
+     - serious
+     - The measurement deck carries the tone bench's amplitudes and phases
+       and code 20, with its trim pins altered to 12. Row
+       ``same_draw_offset`` holds the offset's magnitude at 20 uV or more.
+       With no mismatch it reads 4 pV (``signoff sim`` of draw at tt with
+       ``--samples 0``, on the schematic).
+     - Rows ``same_draw`` and ``same_draw_offset`` of
+       ``signoff/invif.toml``.
+   * - 12
+     - ``make typ`` called gnuplot, which nothing installed.
+     - serious for a user
+     - As root, ``make typ`` installs the Debian package gnuplot-nox the way
+       ``.ci/run`` installs its packages. Anyone else gets one line naming
+       the package.
+     - Run on this machine without gnuplot (it installed the package and
+       drew the plot), and as an unprivileged user (the one-line message).
+       CI does not run ``make typ``.
+   * - 13
+     - IM3 had 0.2 dB of margin at ss_cold.
+     - serious risk
+     - A third attempt, recorded in ``design_notes.rst``: more core
+       current, fixed loads at L = 1 um and a lower vcm. The schematic
+       reads -42.05 dBc at ss_cold.
+     - The im3 row at every corner on the extracted section, and the im3
+       bench at the crossings (``doc/crossings.rst``).
+   * - 14
+     - Trim reach at ss_hot was 5.7 %, and the drawn array's bottom-plate
+       and wiring capacitance comes out of it.
+     - serious risk
+     - The array was extracted before the fixed units were frozen. With 24
+       fixed units ss_hot had no code left, so the section now has 20.
+     - Row fc_reach on the extracted section at every corner.
+   * - 15
+     - The differential-difference pairs and the vcmfb mirror might sit in
+       triode at ss_cold, which the cmfb bench's common-mode check would
+       not see.
+     - minor
+     - ``make headroom`` prints the least drain-source margin above
+       saturation of the cmfb pairs, the vcmfb mirror (MNA, MNB, MPD) and
+       the tails at each corner. Device probes need the schematic's names,
+       so it runs with ``--schematic`` and not inside the cmfb row. The
+       least margins are in ``design_notes.rst``.
+     - ``make headroom``, and at the crossings.

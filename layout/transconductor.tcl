@@ -5,7 +5,7 @@ namespace eval transconductor {
     variable size {
         pair   {w 320  l 0.5 nf 16}
         tail   {w 60   l 1   nf 6}
-        fixed  {w 80   l 1   nf 4}
+        fixed  {w 40   l 0.5 nf 4}
         cmfb   {w 16   l 0.5 nf 2}
         rdeg   {w 1.41 l 28.7}
         rfixed {w 0.69 l 29.2}

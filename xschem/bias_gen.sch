@@ -12,8 +12,9 @@ to vbn: tied to vbn the core latched at low current at ss -20 C.} 80 -900 0 0 0.
 T {Constant-gm core, 5.7 uA in weak inversion
 MN1/MN2 1:8 with RB 62.5 um (about 14.4 kohm); vbn is the
 gate of MN1. MP1/MP2 L=2 for output resistance.} 640 -120 0 0 0.3 0.3 {}
-T {vbp: replica of the fixed load, RR:RF sets its share
-at the core current} 1200 -760 0 0 0.3 0.3 {}
+T {vbp: replica of the fixed load at the core current.
+RR:RF sets its share. MPR at L=1: at L=0.5 its DIBL at
+the diode's large Vsd left the loads short at ss.} 1200 -760 0 0 0.3 0.3 {}
 T {vcm: replica of the input side
 Pair device, degeneration and tail headroom, so
 vcm sits near 1.0 V and tracks the pair Vgs. RV 300 um

@@ -6,8 +6,7 @@ S {}
 E {}
 T {Fixed loads MF1/MF2, RF 29.2 um (about 14 kohm)
 About 70% of the load current. The source resistors drop about 0.25 V
-and set the load noise near 4kT/R. L=1 because at L=0.5 their DIBL
-against the diode replica left the output common mode 57 mV low at ss.} 120 -900 0 0 0.3 0.3 {}
+and set the load noise near 4kT/R.} 120 -900 0 0 0.3 0.3 {}
 T {Controlled loads MC1/MC2, RC 69.6 um
 About 30% of the load current: the CMFB range} 760 -900 0 0 0.3 0.3 {}
 T {Input pair, weak inversion
@@ -171,8 +170,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -500 0 1 {name=MF1
-W=80
-L=1
+W=40
+L=0.5
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -185,8 +184,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 180 -500 0 0 {name=MF2
-W=80
-L=1
+W=40
+L=0.5
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

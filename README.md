@@ -57,18 +57,26 @@ not drawn yet, so no figure here comes from an extracted layout.
 ## Use
 
 ```
-make typ     # trim at tt, sweep both sequences, write doc/typ_response.png
-make test    # netlists, unit tests, then signoff run on every configuration
+make typ          # trim at tt, sweep both sequences, write doc/typ_response.png
+make test         # netlists, layout, unit tests, then signoff run on every configuration
 ```
 
-`make typ` prints the IRR at 2 MHz (37.3 dB at tt on the schematic, in the
-run of 2026-12-21) and its least from 1.5 to 2.5 MHz (31.1 dB), and draws
-the passband and the rejected image:
+`make typ` installs the Debian package gnuplot-nox when it runs as root and
+gnuplot is missing, as `.ci/run` installs its packages; anyone else is told
+which package to install. It prints the IRR at 2 MHz and its least from 1.5
+to 2.5 MHz, and draws the passband and the rejected image:
 
 ![Typical response](doc/typ_response.png)
 
-`make transconductor` prints one unit's Gm, excess noise factor and two-tone
-IM3 at each corner, for the budgets.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the section in Magic, writes build/layout/complex_section.gds, its LVS schematic and the extracted netlist that the rows simulate |
+| `make picture` | redraws doc/layout.png from that GDS |
+| `make transconductor` | one unit's Gm, excess noise factor and two-tone IM3 at each corner, for the budgets |
+| `make headroom` | the least drain-source margin above saturation of the cmfb pairs, the vcmfb mirror and the tails at each corner, on the schematic |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (see doc/crossings.rst) |
 
 ## Ports
 
@@ -92,9 +100,10 @@ The project needs these on the machine:
 - `signoff`, the sign-off command. Its last line is the verdict, and only
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
   stands in `signoff/pending`.
-- ngspice 45, xschem, tclsh with tcllib, and the SKY130 kit under
-  `$PDK_ROOT`.
-- gnuplot, for `make typ` only.
+- ngspice 45, xschem, Magic, tclsh with tcllib, and the SKY130 kit under
+  `$PDK_ROOT`. signoff runs Magic, netgen and KLayout for DRC and LVS.
+- gnuplot, for `make typ` only, and KLayout's Python module
+  (`$PYTHON_EXE`), for `make picture` only.
 
 ## Files
 
@@ -102,9 +111,11 @@ The project needs these on the machine:
 |---|---|
 | `xschem/` | leaf cells: transconductor, cmfb, trim_cap, bias_gen |
 | `netlist/` | integrator, complex_section and invif, written by hand |
+| `layout/` | the section in Magic Tcl: one script for each leaf block, the assembly, and the extraction step |
 | `benches/` | one testbench for each figure, as ngspice decks and Tcl |
 | `trim/trim.tcl` | the trim pick |
-| `lib/measure.tcl` | IRR, -3 dB edges, IM3, noise and phase margin |
-| `tests/` | unit tests (`make unit`), and the planted fault in `tests/faults/` |
-| `signoff/` | the configuration, its locked limits and the pending list |
-| `doc/` | design review, design notes, plots |
+| `lib/` | IRR, -3 dB edges, IM3, noise, phase margin and the start-up judgement |
+| `tests/` | unit tests (`make unit`), and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations, their locked limits and the pending list |
+| `crossings/` | the configuration for `make crossings`, outside CI |
+| `doc/` | design review, design notes, crossings, plots |
