@@ -1,4 +1,4 @@
-# headroom: drain-source margin above saturation in the cmfb and the tails
+# headroom: drain-source margin above saturation in the cmfb, the tails and the loads
 source [file join [file dirname [info script]] common.tcl]
 
 # Device names are the schematic's, so this bench runs with --schematic.
@@ -6,8 +6,11 @@ set groups {
     pair    {xcm.xma1 xcm.xma2 xcm.xmb1 xcm.xmb2}
     mirror  {xcm.xmna xcm.xmnb xcm.xmpd}
     tail    {xcm.xmta xcm.xmtb xgi.xmt xgc1.xmt xgc2.xmt}
+    load    {xgi.xmf1 xgi.xmf2 xgi.xmc1 xgi.xmc2 xgc1.xmf1 xgc1.xmf2}
 }
-set model(xcm.xmpd) pfet
+foreach device {xcm.xmpd xgi.xmf1 xgi.xmf2 xgi.xmc1 xgi.xmc2 xgc1.xmf1 xgc1.xmf2} {
+    set model($device) pfet
+}
 
 set control "op\n"
 set names {}

@@ -9,8 +9,11 @@ extracted section or another run is named.
 Budget point
 ------------
 
-The first cut lands near the plan's budget point. The table gives the plan's
-budget and the measured figure, with the run that made it.
+The first cut landed near the plan's budget point. The table gives the
+plan's budget and the first cut's figure, with the run that made it. The
+changes since then (3.2 % more core current, 20 fixed trim units, the
+replica and vcm changes) are in the sections below, and the README gives
+the figures of the drawn section.
 
 .. list-table::
    :header-rows: 1
@@ -220,9 +223,10 @@ Capacitance that the trim must cover
 MIM top plate coverage
    At the generator's default, Magic's extraction puts 18 fF between each
    unit's metal4 top plate and its metal3 bottom plate, on top of the MIM
-   model, and about 110 fF between neighbouring I and Q nodes. The units
+   model, and over 100 fF between neighbouring I and Q nodes. The units
    are drawn with ``ccov 20`` (a fifth of the plate contacted), which
-   gives 5.2 fF per unit and 26 to 40 fF from I to Q.
+   gives 5.2 fF per unit and 26 to 40 fF from I to Q (106 and 119 fF at
+   the default).
 
 RL in segments
    RL is drawn as four straight segments in the cmfb tile. Each segment
@@ -267,13 +271,15 @@ Start-up bench passed a dead bias
    current within 25 % of the current designed at the corner, every output
    common mode within 50 mV of vcm, and vcm from 0.90 to 1.20 V. The
    designed current is 1.04 mA at 27 C with nominal resistors, scaled by
-   T/R, because the constant-gm core holds kT/(qR). It came within 6 % of
-   the runs at every corner. A dead bias now reads 90 us.
+   T/R, because the constant-gm core holds kT/(qR). The runs read from 4 %
+   below to 12 % above it over the corners and crossings (startup bench on
+   the extracted section). A dead bias now reads 90 us.
 
 Trim range
 ----------
 
-The non-MIM load on an output node came out near 2.0 pF with the 1 pF
-output load, close to the 1.5 pF plus load that the plan counted. The trim
-picks code 2 at ss_hot, 3 at ss_cold, 11 at tt and 25 at ff_cold. The reach
-is 5.7 % at ss_hot and 10.3 % at ff_cold.
+In the first cut the non-MIM load on an output node came out near 2.0 pF
+with the 1 pF output load, close to the 1.5 pF plus load that the plan
+counted. The trim picked code 2 at ss_hot, 3 at ss_cold, 11 at tt and 25
+at ff_cold, with a reach of 5.7 % at ss_hot and 10.3 % at ff_cold. The
+drawn array changed that (see Layout).

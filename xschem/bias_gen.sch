@@ -260,7 +260,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1320 -560 2 1 {name=RR
 W=0.69
-L=105
+L=90
 model=res_high_po
 spiceprefix=X
 mult=1}

@@ -7,8 +7,8 @@ XR2 sn tail vss sky130_fd_pr__res_high_po W=1.41 L=28.7 mult=1
 XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=60 nf=6 ad=8.7 as=10.2 pd=70 ps=82 nrd=0 nrs=0
 XMF1 outp vbp fp1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=3.48 pd=23.5 ps=28.2
 XMF2 outn vbp fp2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=3.48 pd=23.5 ps=28.2
-XRF1 vdd fp1 vss sky130_fd_pr__res_high_po W=0.69 L=29.2 mult=1
-XRF2 vdd fp2 vss sky130_fd_pr__res_high_po W=0.69 L=29.2 mult=1
+XRF1 vdd fp1 vss sky130_fd_pr__res_high_po W=0.69 L=25 mult=1
+XRF2 vdd fp2 vss sky130_fd_pr__res_high_po W=0.69 L=25 mult=1
 XMC1 outp vcmfb cp1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.3
 XMC2 outn vcmfb cp2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.3
 XRC1 vdd cp1 vss sky130_fd_pr__res_high_po W=0.69 L=69.6 mult=1
@@ -105,7 +105,7 @@ XMS3 su vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.6
 * vbp replica of the fixed load
 XMN3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMPR vbp vbp rr vdd sky130_fd_pr__pfet_01v8 L=1 W=22.86 nf=1 ad=6.63 as=6.63 pd=46.3 ps=46.3
-XRR vdd rr vss sky130_fd_pr__res_high_po W=0.69 L=105 mult=1
+XRR vdd rr vss sky130_fd_pr__res_high_po W=0.69 L=90 mult=1
 * vcm replica of the input side
 XMP3 vcm pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMNV vcm vcm rv vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=2 ad=4.64 as=9.28 pd=34.3 ps=68.6
