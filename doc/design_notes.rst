@@ -95,7 +95,7 @@ Bias latched at low current
 IM3 at ss_cold
 --------------
 
-In the whole signoff run of 2026-12-21 the im3 bench reads -40.2 dBc at
+In the first cut's whole signoff run the im3 bench read -40.2 dBc at
 ss_cold against the -40 dBc limit (-43.9 at tt, -45.3 at ss_hot). The
 attempts below were single im3 transients at code 5 on the circuit of the
 time. A DC sweep of one unit at ss_cold gives -59 dBc, and the
@@ -128,9 +128,12 @@ Attempt 3
    units either, because its first stage already limits the common-mode
    accuracy (see below). The margin came from the common-mode work below, which moved the
 replica MPR to L = 1 um and lowered vcm: IM3 at ss_cold read -42.05 dBc
-on the schematic (-45.1 at ss_hot, -45.9 at tt, -44.4 at ff_cold), and
--41.81 dBc on the extracted section (-45.05 at ss_hot, -45.70 at tt,
--44.24 at ff_cold). That is the 1 dB of margin the review asked for.
+on the schematic (-45.1 at ss_hot, -45.9 at tt, -44.4 at ff_cold) and
+-41.81 dBc on the extracted section. That is the 1 dB of margin the review
+asked for. With the shorter RF that came after (see Headroom at
+ss_hot_low), the whole signoff run of 2026-12-21 reads -42.10 dBc at
+ss_cold on the extracted section (-45.97 at tt, -46.77 at ss_hot, -44.48
+at ff_cold, -42.72 at ss_hot_low).
 
 Output common mode
 ------------------
@@ -171,6 +174,21 @@ schematic from ``build/layout/complex_section.spice``, which only ``make
 layout`` rebuilds, so a leaf cell changed after the last ``make layout`` is
 not what ``signoff sim`` runs. We now rebuild with ``make netlists layout``
 before every bench.
+
+Headroom at ss_hot_low
+----------------------
+
+At the crossing of slow transistors with low resistors and capacitors, at
+85 C and 1.62 V, ``make crossings`` read IM3 at -38.4 dBc on the extracted
+section. The constant-gm core runs 17 % more current with low resistors,
+which raises every Vgs and vcm (1.10 V), and ``make headroom`` gave the
+fixed loads 61 mV and the units' tails 59 mV above saturation, against
+output swings near 75 mV. Moving vcm would only trade one end for the
+other. RF went from 29.2 to 25 um, and the replica's RR from 105 to 90 um
+to keep the loads' share, which frees about 40 mV of the loads' 0.3 V
+source drop. IM3 there is now -42.7 dBc, at a cost of 0.9 uVrms of noise
+at ss_hot (74.5 against 73.6 uVrms). The crossing is now a corner of every
+row in ``signoff/invif.toml``.
 
 Layout
 ------
@@ -242,13 +260,56 @@ Stale cells
    Magic now runs in an empty folder, and the section's cells are cleared
    after loading.
 
+Image response of the drawn section
+   The trimmed response at tt on the extracted section shows a shoulder in
+   the image near 2 MHz that the schematic did not have (``make typ``:
+   35.9 dB at 2 MHz and 30.6 dB at least, against 37.3 and 31.1 dB on the
+   schematic). We have not traced it yet. The array's unequal coupling
+   between I and Q nodes (26 and 40 fF of the same sign, 6 and 20 fF of
+   the other) is the first suspect.
+
+Saturation margins
+------------------
+
+``make headroom`` prints the least drain-source voltage above saturation
+(Vds less Vdsat from the BSIM model) in each group of devices, over all
+six integrators, at code 12 on the schematic. At the sign-off corners on
+2026-12-21:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Least margin
+     - Where
+   * - cmfb differential-difference pairs
+     - 120 mV
+     - ss_cold
+   * - vcmfb mirror (MNA, MNB, MPD)
+     - 206 mV
+     - ss_cold
+   * - tails (cmfb and units)
+     - 91 mV
+     - ss_hot
+   * - fixed and controlled loads
+     - 148 mV
+     - ss_hot
+
+The crossings go lower, down to 59 mV on the units' tails and 94 mV on the
+loads at ss_hot_low (``doc/crossings.rst``).
+
 Run time
 --------
 
-The whole ``signoff run signoff/invif.toml`` took 3 min 43 s on 8 cores
-(25.9 min of CPU) on 2026-12-21, including the planted fault. The longest
-single run was the irr bench at ss_hot on mismatch sample 3, 136 s while it
-shared the cores. The im3 transient alone takes about 30 s.
+The whole ``make signoff`` (both configurations, with the planted faults)
+took 18 min 34 s on 8 cores (119 min of CPU) on 2026-12-21. The filter's
+rows took 12 min 19 s of that and the section's 3 min 52 s. The first cut
+took 3 min 43 s. The extracted section brings its wiring capacitance and
+more nodes (1375 equations for one section and its load, against 1199 on
+the schematic), and the filter now holds every row at a fifth corner.
+``make crossings`` took 7 min 9 s.
+
+
 
 Benches
 -------

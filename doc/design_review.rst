@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before design work started, by reviewers who had only
 the requirements and the plan. A second reading of the plan added case S1.
-The landed first cut was then reviewed and run from a clean clone, which
-gave findings 10 to 15. Each row gives the failing case in short, its
-severity, what was changed and where the project now covers it. "Not built
-yet" marks a part whose cover stands in ``signoff/pending``.
+The landed first cut was then read against the plan and run from a clean
+clone, which gave findings 10 to 15. Each row gives the failing case in
+short, its severity, what was changed and where the project now covers it.
+"Not built yet" marks a part whose cover stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +100,9 @@ yet" marks a part whose cover stands in ``signoff/pending``.
      - vcm comes from a replica of the input side (pair device,
        degeneration, tail headroom), so it follows the pair's Vgs. The
        tail sits near 0.2 V at ss_cold.
-     - The startup and im3 benches at ss_cold. The crossing runs outside
-       CI are not run yet and are listed in ``signoff/pending``.
+     - The startup and im3 benches at ss_cold, and ``make headroom``. The
+       crossing run at ss_cold_low and ss_hot_low (``doc/crossings.rst``)
+       reads 84 and 59 mV above saturation on the units' tails.
    * - S1
      - fc error and model error are held only by a maximum. A centre at
        1.90 MHz (-5 %) or a model 4 dB low would pass.

@@ -27,32 +27,48 @@ sets the centre frequency.
 
 ## Results
 
-From `signoff run signoff/invif.toml` on 2026-12-21, on the schematic (the
-leaf cells' xschem netlists with junction areas, and estimated wire loads in
-the netlists above them). The worst case over tt, ss_hot, ss_cold and
-ff_cold is shown. Mismatch rows take ten fixed-seed samples at each corner.
+From `signoff run` of `signoff/invif.toml` and `signoff/complex_section.toml`
+on 2026-12-21 (the run behind `make test`, 18 min 34 s on 8 cores). Every
+section of the filter is the drawn section, extracted with its wiring
+capacitance (`make layout`). bias_gen, the top-level netlist and its
+estimated wire loads on the bias and trim lines are schematic, which is why
+signoff labels the filter's rows "on the schematic". The worst case over
+tt, ss_hot, ss_cold, ff_cold and the crossing ss_hot_low (see
+`doc/crossings.rst`) is shown. Mismatch rows take ten fixed-seed samples at
+each of the first four corners.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| IRR of a 2 MHz tone, transient, after trim | at least 25 dB | 36.9 dB | ss_hot |
-| Passband gain at 2 MHz | -1.5 to 1.5 dB | +0.68 dB | ff_cold |
-| Least IRR, 1.5 to 2.5 MHz | at least 25 dB | 30.8 dB | ss_cold |
-| Least IRR, 1.5 to 2.5 MHz, mismatch | at least 25 dB | 29.9 dB | ss_hot, sample 9 |
-| Stretch: the same, at least 30 dB | at least 30 dB | 29.9 dB (missed) | ss_hot, sample 9 |
-| Centre frequency error after trim | at most 3 % | 1.17 % | ss_hot |
-| Trim reach past 2 MHz | at least 0 % | 5.7 % | ss_hot |
-| In-band IM3, 1.9 and 2.1 MHz, 150 mVpp each | at most -40 dBc | -40.2 dBc | ss_cold |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 80 uVrms | 73.7 uVrms | ss_hot |
-| Supply power | at most 2 mW | 1.89 mW | tt |
-| Stretch: dynamic range | at least 60 dB | 59.2 dB (missed) | ss_cold |
-| CMFB phase margin | at least 55 deg | 67.0 deg | ff_cold |
+| IRR of a 2 MHz tone, transient, after trim | at least 25 dB | 33.7 dB | ss_hot |
+| Passband gain at 2 MHz | -1.5 to 1.5 dB | -0.50 to +0.84 dB | ss_hot_low, ff_cold |
+| Least IRR, 1.5 to 2.5 MHz | at least 25 dB | 29.5 dB | ss_hot |
+| Least IRR, 1.5 to 2.5 MHz, mismatch | at least 25 dB | 28.6 dB | ss_hot, sample 9 |
+| Stretch: the same, at least 30 dB | at least 30 dB | 28.6 dB (missed) | ss_hot, sample 9 |
+| Centre frequency error after trim | at most 3 % | 0.72 % | ss_hot_low |
+| Trim reach past 2 MHz | at least 0 % | 7.2 % | ff_cold |
+| In-band IM3, 1.9 and 2.1 MHz, 150 mVpp each | at most -40 dBc | -42.1 dBc | ss_cold |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 80 uVrms | 74.5 uVrms | ss_hot |
+| Supply power | at most 2 mW | 1.94 mW | tt |
+| Stretch: dynamic range | at least 60 dB | 59.5 dB (missed) | ss_hot_low (60.0 dB at ss_cold) |
+| CMFB phase margin | at least 55 deg | 63.0 deg | ff_cold |
 | Start-up after the supply ramp | at most 50 us | 0.5 us | ss_cold |
 | Model against transistors | at most 2 dB | not built | |
+| One section alone, least IRR, mismatch at tt | at least 8.34 dB | 10.1 dB | tt, sample 6 |
+| The same at every corner (the project's own row) | at least 8.34 dB | 9.9 dB | ss_hot, sample 6 |
 
-The noise figure is the I output's noise over the wanted channel's gain. For
-equal independent noise on both inputs the figure is sqrt(2) larger (104 uVrms
-at ss_hot). The open items are listed in `signoff/pending`. The section is
-not drawn yet, so no figure here comes from an extracted layout.
+The drawn section passes the kit's DRC (Magic and KLayout) with no error
+and matches its schematic in LVS (`signoff/complex_section.toml`, SIGNOFF
+PASS in the same run). The noise figure is the I output's noise over the
+wanted channel's gain. For equal independent noise on both inputs the
+figure is sqrt(2) larger (105 uVrms at ss_hot). The open items are listed
+in `signoff/pending`.
+
+![The drawn section](doc/layout.png)
+
+The section is 536 um by 351 um. The I and Q integrators are mirrored
+about a wiring channel, each a row of three transconductor units with the
+cmfb and RL beyond a gap, and the capacitor array lies beside them with
+its trim switches along the bottom edge.
 
 ## Use
 
@@ -64,7 +80,8 @@ make test         # netlists, layout, unit tests, then signoff run on every conf
 `make typ` installs the Debian package gnuplot-nox when it runs as root and
 gnuplot is missing, as `.ci/run` installs its packages; anyone else is told
 which package to install. It prints the IRR at 2 MHz and its least from 1.5
-to 2.5 MHz, and draws the passband and the rejected image:
+to 2.5 MHz (35.9 and 30.6 dB at tt with the drawn section extracted, in the
+run of 2026-12-21), and draws the passband and the rejected image:
 
 ![Typical response](doc/typ_response.png)
 
@@ -75,7 +92,7 @@ Other targets:
 | `make layout` | draws the section in Magic, writes build/layout/complex_section.gds, its LVS schematic and the extracted netlist that the rows simulate |
 | `make picture` | redraws doc/layout.png from that GDS |
 | `make transconductor` | one unit's Gm, excess noise factor and two-tone IM3 at each corner, for the budgets |
-| `make headroom` | the least drain-source margin above saturation of the cmfb pairs, the vcmfb mirror and the tails at each corner, on the schematic |
+| `make headroom` | the least drain-source margin above saturation of the cmfb pairs, the vcmfb mirror, the tails and the loads at each corner, on the schematic |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (see doc/crossings.rst) |
 
 ## Ports
