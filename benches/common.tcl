@@ -24,8 +24,6 @@ proc bench::vdd {} {
 
 # Every deck of a bench holds this text and differs only in the .param values,
 # so one seed gives one mismatch draw in the trim deck and the measurement deck.
-# Every deck of a bench holds this text and differs only in the .param values,
-# so one seed gives one mismatch draw in the trim deck and the measurement deck.
 proc bench::circuit {params} {
     variable dut
     set defaults {code 12 acm 0 qac -90 ha 0 hb 0 fa 2e6 fb 2e6 qtr 0}
@@ -33,7 +31,7 @@ proc bench::circuit {params} {
     set text "* $dut with mixer drive and next-stage load\n"
     append text ".include [bench::setting HEADER]\n"
     append text ".include [bench::setting NETLIST]\n"
-    append text [bench::above]
+    append text [bench::netlists]
     append text ".param"
     dict for {name value} $values {
         append text " $name=$value"
@@ -69,7 +67,7 @@ RSQN sqn qinn 1k
 
 # Netlists beside the listed cells: the filter's top level, or for the
 # section alone the schematic of its bias, which is not drawn
-proc bench::above {} {
+proc bench::netlists {} {
     variable root
     variable dut
     if {$dut eq "invif"} {
