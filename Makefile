@@ -16,7 +16,7 @@ unit: netlists
 	$(TCLSH) tests/all.tcl
 
 # Trimmed at tt, both sequences from 0.5 to 3.5 MHz
-typ: netlists gnuplot
+typ: netlists layout gnuplot
 	$(SIGNOFF) sim signoff/invif.toml typ --corner tt
 	gnuplot -e "datafile='$(TYP_DIR)/typ_response.txt'; output='doc/typ_response.png'" doc/typ_response.gp
 
@@ -36,8 +36,10 @@ gnuplot:
 transconductor: netlists
 	$(SIGNOFF) sim signoff/invif.toml transconductor --corner tt,ss_hot,ss_cold,ff_cold
 
-# Saturation margins of the cmfb and the tails at every corner, on the schematic
-headroom: netlists
+# Saturation margins of the cmfb, the tails and the loads at every corner, on
+# the schematic. --schematic reads the section's schematic from build/layout,
+# so it needs layout as much as the extracted benches do.
+headroom: netlists layout
 	$(SIGNOFF) sim signoff/invif.toml headroom --schematic --corner tt,ss_hot,ss_cold,ff_cold
 
 # The drawn section as a picture, with the kit's layer colours

@@ -46,9 +46,8 @@ places of the cascade.
 Results
 -------
 
-From ``make crossings`` on 2026-12-21, after the changes below (7 min on 8
-cores). Every row holds except the dynamic range stretch row at
-ss_hot_low.
+From ``make crossings`` on 2026-12-21, after the changes below. Every row
+holds except the dynamic range stretch row at ss_hot_low.
 
 .. list-table::
    :header-rows: 1

@@ -164,16 +164,18 @@ The fix has two parts, both in bias_gen. MPR went to L = 1 um at the same
 W/L (W = 22.86 um), which takes most of the DIBL out of the replica and
 centres the error. RV went from 330 to 300 um, which lowers vcm by 35 to 50
 mV (now 0.99 to 1.10 V over the corners and crossings) and gives the loads
-their headroom back at ss_hot. On the extracted section the error is now
--23 to +32 mV at the four corners and the four crossings (startup bench).
+their headroom back at ss_hot. On the extracted section the error came to
+-23 to +32 mV at the four corners and the four crossings (startup bench),
+and -17 to +36 mV after the shorter RF below.
 Moving MF to L = 1 um as well was tried and undone, because it took IM3 at
 ss_cold back to -40.4 dBc.
 
 One trap cost a round of runs here. ``--schematic`` takes the section's
 schematic from ``build/layout/complex_section.spice``, which only ``make
 layout`` rebuilds, so a leaf cell changed after the last ``make layout`` is
-not what ``signoff sim`` runs. We now rebuild with ``make netlists layout``
-before every bench.
+not what ``signoff sim`` runs. Every make target that simulates the
+section (test, typ, headroom, crossings) now depends on ``layout``, and by
+hand we rebuild with ``make netlists layout`` before a bench.
 
 Headroom at ss_hot_low
 ----------------------
@@ -216,15 +218,17 @@ Resistor implant slivers
 
 Every finger a device
    signoff's extraction gives each finger its own transistor. The
-   operating point of one section with its load then took 1555 Newton
+   operating point of one section with its load (the section bench's deck
+   at tt, run by hand with ngspice's ``rusage``) then took 1555 Newton
    iterations on 4035 equations, against 270 on 1199 for the schematic,
-   and one section bench ran 5 min 20 s against 10 s. Magic's extraction
+   and one nominal section bench at tt ran 5 min 20 s against 10 s. Magic's extraction
    with ``ext2spice merge conservative`` gives a merged group as one device
    with M, which shares one mismatch draw that the kit sizes for a single
    finger. ``layout/fingers.tcl`` restates such a group as the schematic
    draws it (W summed, nf equal to M, junctions summed), and signoff takes
    that netlist through its ``extracted`` key after matching it to the
-   schematic. The section bench now runs in 42 s.
+   schematic. The nominal section bench at tt now runs in 42 s, and the
+   same operating point takes 825 iterations on 1375 equations.
 
 Capacitance that the trim must cover
    An off bank unit still couples to its node through its bottom plate's
@@ -249,8 +253,9 @@ MIM top plate coverage
 RL in segments
    RL is drawn as four straight segments in the cmfb tile. Each segment
    brings its own contact heads, so four segments of 22.5 um read 21.84
-   kohm against 21.01 kohm for one 90 um resistor, and the passband gain
-   rose by 1 dB over three sections. The integrator now has four segments
+   kohm against 21.01 kohm for one 90 um resistor (an ngspice operating
+   point of both at tt), and the passband gain rose by 1 dB over three
+   sections in the whole signoff run. The integrator now has four segments
    of 21.6 um in its netlist too, which come to 21.0 kohm.
 
 Stale cells
@@ -259,6 +264,16 @@ Stale cells
    drew its wiring on top of the old cells and shorted qoutn to qoutp.
    Magic now runs in an empty folder, and the section's cells are cleared
    after loading.
+
+Leaf tiles
+   Drawing the tiles met three small faults, each fixed in its script.
+   Metal1 over a tap row's contacts was only as long as the contacts,
+   which Magic flags as met1.4, so the tap rows now carry 0.06 um more
+   metal1 on every side. A generator cell drawn without one gate-pad row
+   is re-centred by 0.18 um, so every transistor keeps both rows and is
+   placed by its centre. Magic did not count a plate's metal3 inside the
+   generated cell as covering a via2 drawn in the array cell (896 met3.4
+   errors), so each via2 there has a metal3 pad of its own.
 
 Image response of the drawn section
    The trimmed response at tt on the extracted section shows a shoulder in
@@ -307,7 +322,7 @@ rows took 12 min 19 s of that and the section's 3 min 52 s. The first cut
 took 3 min 43 s. The extracted section brings its wiring capacitance and
 more nodes (1375 equations for one section and its load, against 1199 on
 the schematic), and the filter now holds every row at a fifth corner.
-``make crossings`` took 7 min 9 s.
+One ``make crossings`` run, before RF was shortened, took 7 min 9 s.
 
 
 
@@ -324,6 +339,19 @@ Data files in the project root
    ngspice's ``wrdata`` writes to its working directory, and the first irr
    runs left ``trim_*.txt`` in the project root. The benches now run ngspice
    from their run folder.
+
+Section row at tt alone
+   The locked row section_irr takes ten mismatch samples and names no
+   corners, and signoff then runs its samples at tt alone. The section's
+   configuration has a row of its own, section_irr_corners, with the same
+   bound at all four corners.
+
+Bias listed without a layout
+   The section's configuration first listed bias_gen with no layout, for
+   its bench. signoff then judged section_irr as met on the schematic
+   only, which fails a configuration of kind analog. The section bench
+   now includes bias_gen's schematic netlist itself, so the drawn section
+   is the only listed cell.
 
 Start-up bench passed a dead bias
    The bench took each band around the value at the stop, so a bias that

@@ -162,8 +162,9 @@ Review of the first cut
      - IM3 had 0.2 dB of margin at ss_cold.
      - serious risk
      - A third attempt, recorded in ``design_notes.rst``: more core
-       current, fixed loads at L = 1 um and a lower vcm. The schematic
-       reads -42.05 dBc at ss_cold.
+       current, the replica MPR at L = 1 um, a lower vcm and a shorter RF.
+       The whole signoff run of 2026-12-21 reads -42.1 dBc at ss_cold on
+       the extracted section.
      - The im3 row at every corner on the extracted section, and the im3
        bench at the crossings (``doc/crossings.rst``).
    * - 14

@@ -48,6 +48,15 @@ proc section::fresh {cell} {
     select clear
 }
 
+# A metal3 column from y1 to y2 on x, with a via2 at each end
+proc section::column {x y1 y2} {
+    variable track
+    set half [expr {$track / 2.0}]
+    rect metal3 [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+    via via2 $x $y1
+    via via2 $x $y2
+}
+
 proc section::place {cell x y {orientation ""}} {
     box [um $x] [um $y] [um $x] [um $y]
     if {$orientation eq ""} {
@@ -102,10 +111,7 @@ proc section::draw_row {unit cmfb} {
     lassign [span $unit_pins vdd] - y1 - y2
     rect metal2 $right $y1 $width $y2
     lassign [span $cmfb_pins vdd] - c1 - c2
-    set x [expr {$width - 3.0}]
-    rect metal3 [expr {$x - 0.6}] [expr {($c1 + $c2) / 2.0 - 0.6}] [expr {$x + 0.6}] [expr {($y1 + $y2) / 2.0 + 0.6}]
-    via via2 $x [expr {($c1 + $c2) / 2.0}]
-    via via2 $x [expr {($y1 + $y2) / 2.0}]
+    column [expr {$width - 3.0}] [expr {($c1 + $c2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 
     return [dict create width $width height [dict get $unit height] right $right cmfb_x $cmfb_x]
 }
@@ -127,17 +133,18 @@ proc section::draw_track {net x1 x2} {
     rect metal2 $x1 [expr {$y - $track / 2.0}] $x2 [expr {$y + $track / 2.0}]
 }
 
-# A metal3 drop from y_from to a channel track, with a via2 at each end that
-# is named
+# A metal3 drop from y_from to a channel track. A unit's input stub is
+# metal3 already, so only a drop from a metal2 bridge takes a via at y_from.
 proc section::drop {x y_from net {via_from 0}} {
     variable track
     set y [track_y $net]
+    if {$via_from} {
+        column $x $y_from $y
+        return
+    }
     set half [expr {$track / 2.0}]
     rect metal3 [expr {$x - $half}] [expr {min($y_from, $y) - $half}] [expr {$x + $half}] [expr {max($y_from, $y) + $half}]
     via via2 $x $y
-    if {$via_from} {
-        via via2 $x $y_from
-    }
 }
 
 proc section::draw {} {
@@ -213,11 +220,7 @@ proc section::draw {} {
     # vcm runs from one cmfb pin to the other across the channel
     lassign [span $cmfb_pins vcm] x1 y1 x2 y2
     set x [expr {$cmfb_x + ($x1 + $x2) / 2.0}]
-    set top [{*}$y_i [expr {($y1 + $y2) / 2.0}]]
-    set bottom [{*}$y_q [expr {($y1 + $y2) / 2.0}]]
-    rect metal3 [expr {$x - 0.6}] [expr {$bottom - 0.6}] [expr {$x + 0.6}] [expr {$top + 0.6}]
-    via via2 $x $top
-    via via2 $x $bottom
+    column $x [{*}$y_i [expr {($y1 + $y2) / 2.0}]] [{*}$y_q [expr {($y1 + $y2) / 2.0}]]
     pin vcm metal3 [expr {$x - 0.6}] -0.6 [expr {$x + 0.6}] 0.6
 
     # bias and supplies join the two rows in columns left of the units
@@ -225,13 +228,9 @@ proc section::draw {} {
     dict for {net offset} $columns {
         lassign [span $unit_pins $net] - y1 - y2
         set x [expr {-$offset}]
-        set top [{*}$y_i [expr {($y1 + $y2) / 2.0}]]
-        set bottom [{*}$y_q [expr {($y1 + $y2) / 2.0}]]
         rect metal2 [expr {$x - 0.6}] [{*}$y_i $y1] 0 [{*}$y_i $y2]
         rect metal2 [expr {$x - 0.6}] [{*}$y_q $y2] 0 [{*}$y_q $y1]
-        rect metal3 [expr {$x - 0.6}] [expr {$bottom - 0.6}] [expr {$x + 0.6}] [expr {$top + 0.6}]
-        via via2 $x $top
-        via via2 $x $bottom
+        column $x [{*}$y_i [expr {($y1 + $y2) / 2.0}]] [{*}$y_q [expr {($y1 + $y2) / 2.0}]]
         dict set column_x $net $x
     }
     foreach net {vbn vbp vdd} {
@@ -272,7 +271,6 @@ proc section::draw {} {
     lassign [span $cmfb_pins vcmfb] x1 y1 x2 y2
     pin icmfb_out metal2 [expr {$cmfb_x + $x1}] [{*}$y_i $y1] [expr {$cmfb_x + $x2}] [{*}$y_i $y2]
     pin qcmfb_out metal2 [expr {$cmfb_x + $x1}] [{*}$y_q $y2] [expr {$cmfb_x + $x2}] [{*}$y_q $y1]
-
 }
 
 # Middle of the array's four output pins, in the array's own coordinates

@@ -25,9 +25,10 @@ $(LAYOUT_DIR)/complex_section.gds: $(LAYOUT_SCRIPTS)
 $(LAYOUT_DIR)/complex_section_extracted.spice: $(LAYOUT_DIR)/complex_section.gds \
   $(LAYOUT_DIR)/complex_section.spice layout/extract.tcl layout/fingers.tcl
 	@rm -f $@ $(LAYOUT_DIR)/complex_section_magic.spice
-	cd $(LAYOUT_DIR) && LAYOUT_DIR=$(abspath $(LAYOUT_DIR)) magic -dnull -noconsole \
-	  -rcfile $(MAGICRC) $(abspath layout/extract.tcl) > extract.log 2>&1 || \
-	  { tail -20 extract.log >&2; exit 1; }
+	@mkdir -p $(LAYOUT_DIR)/magic
+	cd $(LAYOUT_DIR)/magic && LAYOUT_DIR=$(abspath $(LAYOUT_DIR)) magic -dnull -noconsole \
+	  -rcfile $(MAGICRC) $(abspath layout/extract.tcl) > ../extract.log 2>&1 || \
+	  { tail -20 ../extract.log >&2; exit 1; }
 	@test -s $(LAYOUT_DIR)/complex_section_magic.spice || \
 	  { echo "$@: Magic wrote no netlist, see $(LAYOUT_DIR)/extract.log" >&2; exit 1; }
 	tclsh layout/fingers.tcl $(LAYOUT_DIR)/complex_section_magic.spice $(LAYOUT_DIR)/complex_section.spice \
