@@ -5,13 +5,15 @@ TCLSH ?= tclsh
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYP_DIR := build/signoff/invif.sim.typ/spec/typ/tt
 
-.PHONY: all typ transconductor headroom crossings picture unit test signoff clean gnuplot
+.PHONY: all typ transconductor headroom crossings picture unit test signoff clean gnuplot model-sweep
 all: netlists unit
 
 include mk/netlists.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/datasheet.mk
 
-unit: netlists
+unit: netlists model
 	$(TCLSH) tests/netlist_check.tcl
 	$(TCLSH) tests/all.tcl
 
@@ -60,7 +62,7 @@ crossings: netlists layout
 	  exit $$status; } > build/crossings.log 2>&1; status=$$?; cat build/crossings.log; exit $$status
 
 # Every configuration, whole; a missed row that stands in signoff/pending keeps it OPEN
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \

@@ -93,7 +93,7 @@ CLQN qoutn 0 1p
 }
         }
         section {
-            return {
+            set text {
 XB vbn vbp vcm vdd 0 bias_gen
 X1 iinp iinn qinp qinn ioutp ioutn qoutp qoutn i1cmfb i1cmfb q1cmfb q1cmfb trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
 
@@ -104,8 +104,58 @@ CL2IN i2n 0 1p
 CL2QP q2p 0 1p
 CL2QN q2n 0 1p
 
-* estimated wire load on the shared lines, as in invif
-CWBN vbn 0 1p
+}
+            append text "* estimated wire load on the shared lines, as in invif\n"
+            return [append text [bench::wire_loads]]
+        }
+        default {
+            error "bench: unknown circuit under test '$dut'"
+        }
+    }
+}
+
+# The three sections as invif places them, with all twelve outputs held at
+# vcm through 0 V sources VH<section><line><side> (VHs1ip), for the model's
+# admittance runs. The bias, the sections and their loads come in invif's
+# order, so that a sample draws the same mismatch as in bench::circuit.
+proc bench::held_sections {code} {
+    set text "* the extracted sections, outputs held at the common mode\n"
+    append text ".include [bench::setting HEADER]\n.include [bench::setting NETLIST]\n"
+    append text "VDD vdd 0 [bench::vdd]\n"
+    foreach bit {0 1 2 3 4} level [bench::bits $code] {
+        append text "VT$bit trim$bit 0 $level\n"
+    }
+    append text "* mixer outputs at 1.0 V through 1 kohm\n"
+    foreach pin {iinp iinn qinp qinn} {
+        set phase [expr {[string index $pin end] eq "n" ? 180 : 0}]
+        append text "VM$pin m$pin 0 dc 1.0 ac 0 $phase\nRS$pin m$pin $pin 1k\n"
+    }
+    append text {XB vbn vbp vcm vdd 0 bias_gen
+X1 iinp iinn qinp qinn s1ip s1in s1qp s1qn i1cmfb i1cmfb q1cmfb q1cmfb trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
+X2 s1ip s1in s1qp s1qn s2ip s2in s2qp s2qn i2cmfb i2cmfb q2cmfb q2cmfb trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
+X3 s2ip s2in s2qp s2qn s3ip s3in s3qp s3qn i3cmfb i3cmfb q3cmfb q3cmfb trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
+}
+    append text [bench::wire_loads]
+    append text {CLIP s3ip 0 1p
+CLIN s3in 0 1p
+CLQP s3qp 0 1p
+CLQN s3qn 0 1p
+
+* buffer, so the holding sources draw nothing from the bias
+EHOLD hold 0 vcm 0 1
+}
+    foreach section {1 2 3} {
+        foreach line {i q} {
+            set pair s$section$line
+            append text "VH${pair}p ${pair}p hold dc 0 ac 0\nVH${pair}n ${pair}n hold dc 0 ac 0 180\n"
+        }
+    }
+    return $text
+}
+
+# invif's estimated wire load on the lines that every section shares
+proc bench::wire_loads {} {
+    return {CWBN vbn 0 1p
 CWBP vbp 0 1p
 CWCM vcm 0 0.5p
 CWT0 trim0 0 0.5p
@@ -114,11 +164,6 @@ CWT2 trim2 0 0.5p
 CWT3 trim3 0 0.5p
 CWT4 trim4 0 0.5p
 }
-        }
-        default {
-            error "bench: unknown circuit under test '$dut'"
-        }
-    }
 }
 
 proc bench::bits {code} {
@@ -135,12 +180,16 @@ proc bench::bits {code} {
 
 # ngspice in batch, its log kept beside the deck
 proc bench::run {name params control} {
+    return [bench::run_deck $name [bench::circuit $params] $control]
+}
+
+proc bench::run_deck {name circuit control} {
     variable runs
     set dir [bench::setting DIR]
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
     set handle [open $deck w]
-    puts $handle [bench::circuit $params]
+    puts $handle $circuit
     puts $handle ".control\nset num_threads=1\n$control\n.endc\n.end"
     close $handle
 
@@ -221,21 +270,51 @@ proc bench::trim {} {
     return $code
 }
 
-# Least IRR of the I and Q outputs from 1.5 to 2.5 MHz at a code, from AC
-# runs with either sequence
-proc bench::irr_min {name code} {
+# Centre frequency of the positive-sequence I response at each code, one
+# run with a sweep per code. Only the outputs are kept, and each sweep is
+# dropped once written, because many sweeps of every node of three
+# extracted sections do not fit in memory.
+proc bench::centres {run codes sweep} {
+    set control "set wr_singlescale\nsave ioutp ioutn\n"
+    foreach code $codes {
+        append control [bench::code_control $code]
+        append control "ac $sweep\n"
+        append control "let hi = v(ioutp)-v(ioutn)\n"
+        append control "wrdata ${run}_$code.txt hi\n"
+        append control "destroy all\n"
+    }
+    bench::run $run [list code [lindex $codes 0] acm 0.5 qac -90] $control
+
+    set result {}
+    foreach code $codes {
+        set freqs {}
+        set mags {}
+        foreach row [bench::table ${run}_$code.txt 3] {
+            lassign $row frequency re im
+            lappend freqs $frequency
+            lappend mags [measure::cmag [list $re $im]]
+        }
+        lappend result [measure::fc_mid $freqs $mags]
+    }
+    return $result
+}
+
+# Least IRR of the I and Q outputs from fmin to fmax (1.5 to 2.5 MHz unless
+# given) at a code, from AC runs with either sequence
+proc bench::irr_min {name code {fmin 1.5e6} {fmax 2.5e6} {points 101}} {
     set control {set wr_singlescale
-ac lin 101 1.5e6 2.5e6
+ac lin POINTS FMIN FMAX
 let hi = v(ioutp)-v(ioutn)
 let hq = v(qoutp)-v(qoutn)
 wrdata NAME_pos.txt hi hq
 alter @vqp1[acphase] = 90
 alter @vqn1[acphase] = 270
-ac lin 101 1.5e6 2.5e6
+ac lin POINTS FMIN FMAX
 let hi = v(ioutp)-v(ioutn)
 let hq = v(qoutp)-v(qoutn)
 wrdata NAME_neg.txt hi hq}
-    bench::run $name [list code $code acm 0.5 qac -90] [string map [list NAME $name] $control]
+    set control [string map [list NAME $name POINTS $points FMIN $fmin FMAX $fmax] $control]
+    bench::run $name [list code $code acm 0.5 qac -90] $control
 
     foreach sequence {pos neg} {
         set freqs {}
@@ -248,7 +327,7 @@ wrdata NAME_neg.txt hi hq}
             lappend out($sequence,Q) [list $qre $qim]
         }
     }
-    return [measure::irr_min_db $freqs $out(pos,I) $out(neg,I) $out(pos,Q) $out(neg,Q) 1.5e6 2.5e6]
+    return [measure::irr_min_db $freqs $out(pos,I) $out(neg,I) $out(pos,Q) $out(neg,Q) $fmin $fmax]
 }
 
 # Input-referred noise of the I output over the wanted channel's gain. The

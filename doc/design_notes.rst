@@ -126,7 +126,9 @@ Attempt 3
    so each 1 % of current buys about 0.15 dB and costs 0.02 mW, and 1 dB
    would take the supply to 2.02 mW. The CMFB's current cannot move to the
    units either, because its first stage already limits the common-mode
-   accuracy (see below). The margin came from the common-mode work below, which moved the
+   accuracy (see below).
+
+The margin came from the common-mode work below, which moved the
 replica MPR to L = 1 um and lowered vcm: IM3 at ss_cold read -42.05 dBc
 on the schematic (-45.1 at ss_hot, -45.9 at tt, -44.4 at ff_cold) and
 -41.81 dBc on the extracted section. That is the 1 dB of margin the review
@@ -279,9 +281,8 @@ Image response of the drawn section
    The trimmed response at tt on the extracted section shows a shoulder in
    the image near 2 MHz that the schematic did not have (``make typ``:
    35.9 dB at 2 MHz and 30.6 dB at least, against 37.3 and 31.1 dB on the
-   schematic). We have not traced it yet. The array's unequal coupling
-   between I and Q nodes (26 and 40 fF of the same sign, 6 and 20 fF of
-   the other) is the first suspect.
+   schematic). The model traced it to the trim banks' bottom-plate tracks
+   (see Model, I and Q coupled in the array).
 
 Saturation margins
 ------------------
@@ -372,3 +373,78 @@ with the 1 pF output load, close to the 1.5 pF plus load that the plan
 counted. The trim picked code 2 at ss_hot, 3 at ss_cold, 11 at tt and 25
 at ff_cold, with a reach of 5.7 % at ss_hot and 10.3 % at ff_cold. The
 drawn array changed that (see Layout).
+
+Model
+-----
+
+The model bench takes every parameter in place, from the three extracted
+sections with all twelve outputs held at vcm. One run per driven pair
+gives a column of the sections' admittance matrix at 2 MHz, so each
+unit's transfer comes with the load it really sees.
+
+Lone unit's excess phase
+   The first parameters came from one transconductor on its own
+   (schematic, outputs held). It read 51.3 uS with 0.60 degrees of lag at
+   tt, and the model then read 37.96 dB of IRR at 2 MHz against 35.87 dB
+   on the transistors, 2.1 dB off and outside the model row. Most of that
+   lag is the pair's gate-drain capacitance feeding the input to the
+   output. In a section the other integrator's coupling units carry the
+   same capacitance back the other way, with the crossing's sign, so the
+   two nearly cancel. In place the coupling pairs read 0.36 degrees of lag
+   on I and 0.34 of lead on Q at tt, and the model lands 0.04 dB from the
+   transistors (model bench at tt).
+
+Leading units
+   The testbench first refused a negative excess phase. Q's coupling pair
+   leads in place (see below), so the range is now -45 to 45 degrees, and
+   ``tests/model.test`` compares a cascade with leading units against the
+   closed form. That test also showed the held input's jump in dy/dt: the
+   next section's input units took dy/dt from one side of the step, and
+   the cascade's image phasor came out 0.3 % off. dy/dt is now the mean of
+   its two sides, and the image phasor is within 0.001 %.
+
+I and Q coupled in the array
+   With the in-place parameters, I's coupling pair lags and Q's leads by
+   about the same angle. That is a reciprocal coupling between the I and Q
+   nodes of the same sign, which the complex section turns into image. It
+   grows as the code falls (0.35 degrees either way at code 12 at tt, 0.76
+   and 0.93 at code 3 at ss_hot, 0.1 to 0.2 at codes 24 and 26), so it
+   lives on the bottom plates of banks that are switched off. The
+   extracted section shows why. Each row of the array holds an I node and
+   the Q node of the same sign, and each bank's bottom-plate track runs
+   under the row's other units to the merge line. Bank tracks of ioutp and
+   qoutp couple by 224 fF, and those of ioutn and qoutn by 218 fF, against
+   42 and 16 fF between nodes of opposite sign. Taking those 208
+   capacitors (692 fF) out of a copy of the extraction raised the
+   transistors' least IRR at ss_hot from 29.50 to 30.19 dB, and that of
+   sample 9 from 28.60 to 29.82 dB (irr bench at ss_hot through
+   ``signoff sim``). With I's and Q's coupling phases set to their mean,
+   the model gains 1.3 dB at ss_hot, 1.0 dB at ss_cold and 0.5 dB at tt.
+   The fix belongs to the next layout pass: rows that pair a node with its
+   own complement, or the bank tracks shielded from the plates above
+   them. The drawn section is unchanged in this issue.
+
+Stretch row under mismatch
+   Without mismatch the transistors read 29.50 dB at ss_hot, below the
+   30 dB of the stretch row, so no sizing against unit mismatch can meet
+   it there. On the worst sample (ss_hot, sample 9) the sweep sets one
+   group back to its nominal value at a time. The cost is spread: the
+   first section's I coupling pair gives back 0.56 dB, Q's input unit
+   0.33 dB and the second section's I input unit 0.30 dB, and some groups
+   offset others (``doc/model_sweep.rst``). The model on that sample's own
+   parameters reads 28.57 dB against 28.60 dB on the transistors, because
+   the bench's deck draws the same mismatch as the irr bench's. We did not
+   resize the units, since the gain would be a fraction of a dB and the
+   array coupling above is worth more.
+
+Fault that moves the model
+   A degeneration resistor drawn at the wrong length in both views passes
+   LVS, so it was planted as such (``tests/faults/rdeg_length.patch``,
+   24 um for 28.7 um). The units are 15 % stronger (model bench at ss_hot:
+   50.7 uS against 43.9 uS), and at ff_cold the centre sits above 2 MHz at
+   every code. The trim search then found no crossing and the fc bench
+   stopped, so the row read no value, which a fault check does not count.
+   The fc bench now measures codes 0 and 31 first and, where no code
+   centres the filter, takes the end nearest 2 MHz as a tester would. With
+   the fault fc_reach reads -6.9 % and fc_trimmed 6.9 % at ff_cold.
+

@@ -110,7 +110,7 @@ short, its severity, what was changed and where the project now covers it.
      - Both figures are magnitudes: ``measure::error_pct`` and
        ``measure::abs_error_db`` return absolute values.
      - ``tests/measure.test`` checks both signs of each. The fc bench
-       uses ``error_pct``. The model bench is not built yet.
+       uses ``error_pct`` and the model bench ``abs_error_db``.
 
 Review of the first cut
 -----------------------
@@ -185,3 +185,50 @@ Review of the first cut
        so it runs with ``--schematic`` and not inside the cmfb row. The
        least margins are in ``design_notes.rst``.
      - ``make headroom``, and at the crossings.
+
+Review of the model
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - Where no trim code centres the filter, the trim search stopped the
+       fc bench, so fc_reach read no value instead of a negative reach. A
+       fault that moves the centre out of the trim range would only crash
+       the row.
+     - serious
+     - The fc bench measures codes 0 and 31 first and, where the search
+       finds no crossing, takes the end nearest 2 MHz, as a tester would.
+     - The planted fault ``tests/faults/rdeg_length.patch`` (degeneration
+       resistors 24 um long in both views) reads -6.9 % on fc_reach at
+       ff_cold.
+   * - 17
+     - The lone unit's excess phase is mostly its gate-drain feedthrough,
+       which the other integrator's coupling units cancel in a section. A
+       model fed with it read 2.1 dB above the transistors at tt.
+     - serious
+     - The model bench takes every unit's Gm and phase, each node's
+       capacitance and conductance in place, from the extracted sections'
+       admittance matrix at 2 MHz. RL comes from the integrator's
+       segments.
+     - Row model_irr (0.04 dB at tt), and the model on the ten mismatch
+       samples at ss_hot in ``make model-sweep`` (within 0.12 dB).
+   * - 18
+     - The drawn array couples each I node to the Q node of the same sign
+       through the bottom-plate tracks of banks that are switched off
+       (224 and 218 fF, against 42 and 16 fF of the other sign). It costs
+       IRR at low codes, 1.3 dB at ss_hot by the model.
+     - serious risk
+     - None in this issue. The fix belongs to the next layout pass (rows
+       that pair a node with its complement, or shielded tracks), and
+       ``design_notes.rst`` gives the measurements.
+     - Rows irr and irr_mismatch on the extracted section (met, least
+       28.6 dB), and the stretch row, printed as missed.
+

@@ -1,0 +1,456 @@
+Invif datasheet
+===============
+
+Invif is a complex gm-C bandpass filter for the I/Q outputs of a low-IF
+receiver, built as a hard macro on SKY130. It passes a 1 MHz channel
+centred at +2 MHz and rejects the image channel, which the mixers bring
+down to -2 MHz, on the other side of zero. Its main figure is
+image rejection (IRR), the ratio of the output for a positive-sequence
+input tone to the output for a negative-sequence tone at the same
+frequency.
+
+The filter is a cascade of three identical complex first-order sections.
+Each section is a pair of lossy gm-C integrators (I and Q) cross-coupled
+by transconductors, which puts its pole at +2 MHz with a half-width of
+about 0.98 MHz. The image rejection of the three sections adds in dB, so no
+single section carries it. A constant-gm bias makes the transconductors
+track the loss resistors, so the gain and the bandwidth over centre
+frequency hold over process and temperature, and only the centre frequency
+moves with the product of resistance and capacitance. A 5-bit capacitor
+trim, shared by all twelve integrator output nodes, sets it back to 2 MHz.
+
+Every figure below names the run it comes from. "The sign-off run" is the
+whole ``signoff run`` of ``signoff/invif.toml`` that ended on 2026-12-22
+at 02:11 UTC (``make test``), in which all three sections are the drawn
+section, extracted with its wiring capacitance, and bias_gen and the
+top-level netlist are schematics with estimated wire loads on the bias and
+trim lines. Both configurations were SIGNOFF PASS in that run.
+
+Place in the receiver
+---------------------
+
+Invif sits between the quadrature mixers and the limiter or ADC. The
+mixers deliver the wanted channel at +2 MHz and its image at -2 MHz, and
+Invif keeps the first and suppresses the second before the signal is
+limited or sampled.
+
+::
+
+                     +-------+  I   +-----------------------------+  I
+              +----->| mixer |----->| iinp, iinn    ioutp, ioutn  |-----> limiter or ADC
+              |      +-------+      |                             |
+   RF -> LNA -+          ^ LO 0     |            Invif            |
+              |      +-------+      |                             |
+              +----->| mixer |----->| qinp, qinn    qoutp, qoutn  |-----> limiter or ADC
+                     +-------+  Q   |                             |  Q
+                         ^ LO 90    |  trim0..trim4    vdd  vss   |
+                                    +-----------------------------+
+                                       ^ code from the tester
+
+Inside, the three sections share one bias generator and one trim code:
+
+::
+
+             section 1            section 2            section 3
+   iinp/n -> +----------+  I  -> +----------+  I  -> +----------+ -> ioutp/n
+             | I  <-Gc- |        | I  <-Gc- |        | I  <-Gc- |
+             | Q  -Gc-> |        | Q  -Gc-> |        | Q  -Gc-> |
+   qinp/n -> +----------+  Q  -> +----------+  Q  -> +----------+ -> qoutp/n
+                  |                   |                   |
+   trim0..4 ------+-------------------+-------------------+   (one code for all)
+   bias_gen: vbn, vbp and vcm to every section
+
+Each integrator holds one input transconductor (Gi), two coupling units
+(Gc), the loss resistor RL across its outputs, a common-mode feedback
+amplifier and a trimmed capacitor on each output.
+
+A positive-sequence input has Q lagging I by 90 degrees (I = cos wt,
+Q = sin wt), and that is the wanted channel at +2 MHz. Where the
+receiver's LO phasing puts the wanted channel at -2 MHz instead, swapping
+qinp with qinn negates Q and moves it to +2 MHz.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 30 44
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - iinp, iinn
+     - in
+     - 1.0 V common mode
+     - I input from the mixer
+   * - qinp, qinn
+     - in
+     - 1.0 V common mode
+     - Q input from the mixer
+   * - ioutp, ioutn
+     - out
+     - common mode within -17 to +36 mV of vcm, which lies between 0.99
+       and 1.10 V
+     - I output
+   * - qoutp, qoutn
+     - out
+     - as ioutp, ioutn
+     - Q output
+   * - trim0 to trim4
+     - in
+     - CMOS levels, 0 or vdd
+     - trim code, trim0 the least significant bit. Code N adds N units of
+       0.40 pF to each of the twelve output nodes.
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - supply
+   * - vss
+     - supply
+     - 0 V
+     - ground
+
+The symbol for xschem is ``xschem/invif.sym``. It netlists as
+``X... iinp iinn qinp qinn ioutp ioutn qoutp qoutn trim0 trim1 trim2 trim3
+trim4 vdd vss invif``, which is the port order of ``netlist/invif.spice``.
+It does not expand a schematic, so a testbench must include
+``netlist/invif.spice`` and the cells below it. The output common mode
+above is from the startup bench on the extracted section, over the
+sign-off corners and the crossings, as recorded in the design notes
+(Output common mode).
+
+Operating conditions
+--------------------
+
+The rows hold under the conditions that the benches apply. Other source
+impedances, loads and input common modes have not been simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -20 to 85 C
+   * - Input common mode
+     - 1.0 V on every input pin
+   * - Source impedance
+     - 1 kohm in series with each input pin (noisy in the noise rows)
+   * - Output load
+     - 1 pF from each output pin to vss, the next stage's input and routing
+   * - Input level
+     - 150 mVpp differential per tone in the tone and IM3 rows
+   * - Trim pins
+     - held at 0 or vdd
+
+Each row holds at five corners, and the mismatch rows take ten fixed-seed
+samples at each of the first four.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -20 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -20 C
+     - low
+   * - ss_hot_low
+     - ss
+     - 1.62 V
+     - 85 C
+     - low
+
+The specification limits power at typical only. The tone bench of the
+sign-off run gives the supply power at every corner, after trim:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_low
+   * - Supply power (mW)
+     - 1.94
+     - 1.72
+     - 1.36
+     - 2.27
+     - 2.38
+
+Rows
+----
+
+The table is generated from the sign-off runs of both configurations,
+``signoff/invif.toml`` for the filter and ``signoff/complex_section.toml``
+for the drawn section alone. ``make datasheet`` rewrites it, together with
+the plots of the IRR and of the trim codes, after ``make test`` and
+``make fc-codes``. It lists every row of the specification and
+the project's own rows, with the least and greatest value over the corners
+and samples and the one with the least margin. The netlist column says
+what the row's runs simulated, from the cells file that signoff wrote
+beside each deck. Every bench of the filter, the cmfb and startup decks
+included, ran on the extracted section, because signoff supplies the
+listed cells (the extracted section among them) to deck benches as well.
+signoff's own table says "on the schematic" for the filter's rows, because
+bias_gen and the top level are still schematics.
+
+.. include:: datasheet_table.rst
+
+Noise
+-----
+
+The noise row is the noise at the I output divided by the wanted
+channel's gain, integrated from 1.5 to 2.5 MHz. The noise bench trims the
+filter, runs ``.noise`` at the differential I output and an AC analysis
+with a positive-sequence drive at the same frequencies, divides the output
+density by the gain from the I source to the I output at each point, and
+integrates the square over the band. The source resistors stay noisy. This is the noise
+that sets the wanted channel's SNR, and it is the usual figure for a
+complex filter.
+
+A receiver budget may instead model the front end as equal, independent
+noise on the I and Q inputs. Half of that noise power lies in the negative
+sequence, which the filter rejects like the image, so the same output
+noise corresponds to sqrt(2) more noise on each input. The noise bench
+prints both figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_low
+   * - Referred to the wanted channel (uVrms)
+     - 61.5
+     - 74.5
+     - 59.6
+     - 51.1
+     - 65.6
+   * - Per input, equal independent noise on I and Q (uVrms)
+     - 87.0
+     - 105.4
+     - 84.3
+     - 72.3
+     - 92.8
+
+Both lines are from the noise bench of the sign-off run. The 80 uVrms limit
+of the specification applies to the first. ngspice has no periodic noise
+analysis, so these figures are estimates from ``.noise`` at the trimmed
+operating point.
+
+Trim
+----
+
+The centre frequency moves with R C over process and temperature. At
+code 12, which centres the filter at tt, it runs from 1.54 MHz at ss_hot
+to 2.64 MHz at ff_cold (fc_codes bench, ``signoff sim`` runs of
+2026-12-22 on the extracted section). The trim adds 0 to 31 units of
+0.40 pF to every integrator output node, so a higher code lowers the
+centre frequency. One code serves all twelve nodes, because the five
+trim pins are shared by the three sections.
+
+The code comes from the tester, and ``trim/trim.tcl`` is the procedure.
+At each code from 0 to 31 the tester drives a positive-sequence 2 MHz
+tone on both inputs (Q lagging I by 90 degrees, through the source
+impedance) and measures the phase of the differential I output against
+the differential I input. Each section is real at its pole, so the phase
+of the cascade at 2 MHz passes through zero at the code that centres the
+filter on 2 MHz. The procedure then
+
+1. unwraps the 32 phases along the code sweep, moving each by whole turns
+   to within 180 degrees of the one before it,
+2. fails if the unwrapped phase does not cross zero between codes 0 and
+   31, which means that no code centres the filter,
+3. returns the code whose unwrapped phase is nearest zero, the lower code
+   on a tie.
+
+Three sections turn the phase by more than 180 degrees between the ends of
+the sweep, which is why the unwrap comes first. Every bench that reports a
+figure after trim runs this search itself, with an AC analysis at 2 MHz in
+place of the tester's tone. In the sign-off run the trim picked the codes
+below, and the fc bench measured the centre frequency of the trimmed filter
+as the midpoint of the -3 dB edges of the positive-sequence gain:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_low
+   * - Code
+     - 12
+     - 3
+     - 4
+     - 26
+     - 24
+   * - Centre frequency after trim (MHz)
+     - 1.995
+     - 1.988
+     - 2.014
+     - 2.002
+     - 1.986
+
+The fc_codes bench sweeps the same filter at every code (see the plot
+below). In its runs of 2026-12-22 one code step moves the centre frequency
+by 1.4 to 2.8 % at the two codes on either side of 2 MHz, and by 1.35 to
+3.7 % over the whole range, the largest steps at the low codes. A trimmed
+part therefore lands within about half a step of 2 MHz. The largest error
+after trim in the sign-off run is 0.72 %, at ss_hot_low.
+
+Model
+-----
+
+``model/invif.sv`` is a real-number SystemVerilog model of the filter for
+records too long for the transistors, such as sweeps over mismatch and
+trim code. Each complex section is one module with the I and Q
+integrators, and every transconductor unit carries its own parameters:
+
+.. math::
+
+   C_I \frac{dy_I}{dt} = G_i \left(x_I - \tau_i \frac{dx_I}{dt}\right)
+   - G_L y_I - G_c \left(y_Q - \tau_c \frac{dy_Q}{dt}\right)
+
+   C_Q \frac{dy_Q}{dt} = G_i \left(x_Q - \tau_i \frac{dx_Q}{dt}\right)
+   - G_L y_Q + G_c \left(y_I - \tau_c \frac{dy_I}{dt}\right)
+
+G_L is 1/RL plus the units' output conductance, and C is the differential
+capacitance, a quarter of the sum of the two nodes' capacitances. A unit
+measured at gm with an excess phase phi at 2 MHz enters as g = gm cos phi
+with tau = tan phi / (2 pi 2 MHz), so that g (1 - j w tau) is exactly the
+measured transfer at 2 MHz. A negative phi is a lead. The model steps at
+0.5 ns, and each section's 2 x 2 system is discretised exactly for an
+input held over the step. The testbench ``model/invif_tb.sv`` drives
+quadrature tones of either sequence and takes each output's phasor by
+correlation over 16 whole periods, after a settling time of 32 of the
+slowest section's time constants. ``make model`` builds it with Verilator.
+
+The model bench (``benches/model.tcl``, row model_irr) takes the
+parameters at the corner from the three extracted sections, with all
+twelve outputs held at vcm. Each of its runs drives one pair, so the
+currents into the held pairs give the admittance matrix at 2 MHz: each
+unit's Gm and phase with the load it really sees, and each node's
+capacitance and conductance at the trimmed code. RL comes from the
+integrator's four resistor segments, and the output conductance is the
+node's conductance less 1/RL, shared by the three units. The bench then
+runs the model and the transistors at 2 MHz after trim and prints both.
+At tt in the sign-off run it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Unit Gm (mean of 18)
+     - 51.3 uS
+   * - Input unit phase (second section)
+     - 0.67 degrees lag
+   * - Coupling pair phase, I and Q (first section)
+     - 0.36 degrees lag, 0.34 degrees lead
+   * - Unit output conductance
+     - 0.90 uS
+   * - RL
+     - 21.0 kohm
+   * - Node capacitance, sections 1 and 2, and section 3
+     - 16.1 pF and 16.7 pF
+   * - IRR at 2 MHz, model and transistors
+     - 35.83 dB and 35.87 dB
+
+The coupling pairs lag on I and lead on Q because the drawn array couples
+each I node to the Q node of the same sign (design notes, Model). The
+model carries that coupling in the phase split, which is why it agrees
+with the transistors to 0.05 dB at every corner in ``make model-sweep``.
+
+``make model-sweep`` runs the model bench at every corner, on the ten
+fixed-seed mismatch samples at ss_hot, and the bench model_codes for the
+node load at every code, then sweeps the model. The record below is from
+its run named in the first line. The least IRR lies at the lower band
+edge at every corner, and the sweep against trim code shows that codes
+above the trimmed one raise it, by moving the centre towards that edge.
+The trim centres the filter instead, as the centre frequency row
+requires. The mismatch spreads are taken about each sample's own mean,
+since a shift that every unit of a sample shares moves only the centre,
+which the trim takes out.
+
+.. include:: model_sweep.rst
+
+.. figure:: model_trim.png
+
+   Least IRR of the model from 1.5 to 2.5 MHz against trim code at each
+   corner, from ``make model-sweep`` with parameters from the extracted
+   section.
+
+.. figure:: model_mismatch.png
+
+   Least IRR of the model over 100 random draws of unit mismatch at each
+   corner, as a cumulative share, with the model on the ten ss_hot samples
+   and the transistors on the same samples (irr_mismatch row of the
+   sign-off run), from ``make model-sweep``.
+
+Plots
+-----
+
+.. figure:: typ_response.png
+
+   Gain of both sequences at tt after trim, from ``make typ`` on
+   2026-12-21 with the drawn section extracted. The positive sequence is
+   the wanted channel and the negative sequence the image. The same run
+   read 35.9 dB of IRR at 2 MHz and 30.6 dB at least from 1.5 to 2.5 MHz.
+
+.. figure:: irr_corners.png
+
+   Least IRR of the I and Q outputs against frequency at every corner
+   after trim, from the irr bench's data files of the sign-off run. The
+   least is 29.5 dB, at the lower band edge at ss_hot.
+
+.. figure:: irr_mismatch.png
+
+   Least IRR from 1.5 to 2.5 MHz of each of the ten fixed-seed mismatch
+   samples at each corner, from the irr_mismatch row of the sign-off run.
+   Every sample meets the 25 dB limit. The 30 dB stretch row is missed by
+   all ten samples at ss_hot and six at ss_cold, and the worst is
+   28.6 dB (ss_hot, sample 9).
+
+.. figure:: fc_codes.png
+
+   Centre frequency of the untrimmed filter at every trim code and
+   corner, from the fc_codes bench (``make fc-codes``, ``signoff sim`` runs
+   of 2026-12-22 on the extracted section). 2 MHz lies inside the range at
+   every corner.
+
+.. figure:: layout.png
+
+   The drawn complex section, 536 um by 351 um, from ``make picture``.
+   The I and Q integrators are mirrored about a wiring channel, and the
+   capacitor array with its trim switches lies beside them.

@@ -28,7 +28,8 @@ sets the centre frequency.
 ## Results
 
 From `signoff run` of `signoff/invif.toml` and `signoff/complex_section.toml`
-on 2026-12-21 (the run behind `make test`, 18 min 34 s on 8 cores). Every
+on 2026-12-22 (`make test`, 19 min 8 s on 8 cores), where both are SIGNOFF
+PASS. Every
 section of the filter is the drawn section, extracted with its wiring
 capacitance (`make layout`). bias_gen, the top-level netlist and its
 estimated wire loads on the bias and trim lines are schematic, which is why
@@ -52,7 +53,7 @@ each of the first four corners.
 | Stretch: dynamic range | at least 60 dB | 59.5 dB (missed) | ss_hot_low (60.0 dB at ss_cold) |
 | CMFB phase margin | at least 55 deg | 63.0 deg | ff_cold |
 | Start-up after the supply ramp | at most 50 us | 0.5 us | ss_cold |
-| Model against transistors | at most 2 dB | not built | |
+| Model against transistors, IRR at 2 MHz | at most 2 dB | 0.04 dB | tt |
 | One section alone, least IRR, mismatch at tt | at least 8.34 dB | 10.1 dB | tt, sample 6 |
 | The same at every corner (the project's own row) | at least 8.34 dB | 9.9 dB | ss_hot, sample 6 |
 
@@ -60,8 +61,10 @@ The drawn section passes the kit's DRC (Magic and KLayout) with no error
 and matches its schematic in LVS (`signoff/complex_section.toml`, SIGNOFF
 PASS in the same run). The noise figure is the I output's noise over the
 wanted channel's gain. For equal independent noise on both inputs the
-figure is sqrt(2) larger (105 uVrms at ss_hot). The open items are listed
-in `signoff/pending`.
+figure is sqrt(2) larger (105 uVrms at ss_hot). `signoff/pending` is
+empty. The two stretch rows are printed as missed, and the datasheet and
+`doc/design_notes.rst` (Model) say what stands between the filter and the
+30 dB stretch row.
 
 ![The drawn section](doc/layout.png)
 
@@ -69,6 +72,10 @@ The section is 536 um by 351 um. The I and Q integrators are mirrored
 about a wiring channel, each a row of three transconductor units with the
 cmfb and RL beyond a gap, and the capacitor array lies beside them with
 its trim switches along the bottom edge.
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins,
+the operating conditions, every row with its least, typical and greatest
+value, the trim procedure, the model and its sweeps, and the plots.
 
 ## Use
 
@@ -94,6 +101,10 @@ Other targets:
 | `make transconductor` | one unit's Gm, excess noise factor and two-tone IM3 at each corner, for the budgets |
 | `make headroom` | the least drain-source margin above saturation of the cmfb pairs, the vcmfb mirror, the tails and the loads at each corner, on the schematic |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (see doc/crossings.rst) |
+| `make model` | builds the real-number model's testbench, build/model/invif_tb, with Verilator |
+| `make model-sweep` | the model against trim code at every corner and against unit mismatch, outside CI; writes doc/model_sweep.rst and its two plots |
+| `make fc-codes` | the centre frequency at every trim code and corner, for the datasheet |
+| `make datasheet` | the datasheet's rows table and plots from the last `make test` and `make fc-codes` |
 
 ## Ports
 
@@ -119,8 +130,10 @@ The project needs these on the machine:
   stands in `signoff/pending`.
 - ngspice 45, xschem, Magic, tclsh with tcllib, and the SKY130 kit under
   `$PDK_ROOT`. signoff runs Magic, netgen and KLayout for DRC and LVS.
-- gnuplot, for `make typ` only, and KLayout's Python module
-  (`$PYTHON_EXE`), for `make picture` only.
+- Verilator 5, for the model (`make model`, which `make test` runs).
+- gnuplot, for the plots of `make typ`, `make model-sweep` and
+  `make datasheet`, Python 3.11 for `make datasheet`, and KLayout's Python
+  module (`$PYTHON_EXE`) for `make picture`.
 
 ## Files
 
@@ -131,8 +144,10 @@ The project needs these on the machine:
 | `layout/` | the section in Magic Tcl: one script for each leaf block, the assembly, and the extraction step |
 | `benches/` | one testbench for each figure, as ngspice decks and Tcl |
 | `trim/trim.tcl` | the trim pick |
+| `model/` | the real-number model and its testbench in SystemVerilog, and the sweep script |
 | `lib/` | IRR, -3 dB edges, IM3, noise, phase margin and the start-up judgement |
 | `tests/` | unit tests (`make unit`), and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations, their locked limits and the pending list |
 | `crossings/` | the configuration for `make crossings`, outside CI |
-| `doc/` | design review, design notes, crossings, plots |
+| `doc/` | datasheet, design review, design notes, crossings, plots and the scripts that draw them |
+| `xschem/invif.sym` | the macro's symbol for xschem, pins in the order of `netlist/invif.spice` |
