@@ -4,12 +4,7 @@ source [file join $bench::root lib model.tcl]
 
 set f0 2e6
 set omega [expr {2 * acos(-1) * $f0}]
-set integrators {}
-foreach section {1 2 3} {
-    foreach line {i q} {
-        lappend integrators s$section.$line
-    }
-}
+set integrators [model::integrators]
 proc node {integrator} { string map {. ""} $integrator }
 
 # Trim and the transistors' IRR at 2 MHz, on the whole filter

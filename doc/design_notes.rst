@@ -380,7 +380,9 @@ Model
 The model bench takes every parameter in place, from the three extracted
 sections with all twelve outputs held at vcm. One run per driven pair
 gives a column of the sections' admittance matrix at 2 MHz, so each
-unit's transfer comes with the load it really sees.
+unit's transfer comes with the load it really sees. The figures below are
+from runs of 2026-12-22 on the extracted section, except the lone unit,
+which is its schematic.
 
 Lone unit's excess phase
    The first parameters came from one transconductor on its own
@@ -447,4 +449,22 @@ Fault that moves the model
    The fc bench now measures codes 0 and 31 first and, where no code
    centres the filter, takes the end nearest 2 MHz as a tester would. With
    the fault fc_reach reads -6.9 % and fc_trimmed 6.9 % at ff_cold.
+   The first version of the fault drew the short resistors in the tile
+   alone. signoff refused the extraction as not the cell's (the sizes
+   differ from the schematic), which is a crash and not a catch, so the
+   patch now changes both views, as a wrong value in the cell's
+   specification would.
+
+Spreads taken about zero
+   The first mismatch draws used each sample's departure from the nominal
+   run. That counted two things that are not unit mismatch. A sample may
+   trim to another code, which moves every node by a code step (3 %), and
+   a sample's bias draw shifts every unit's Gm together (0.8 %), which the
+   trim absorbs without unbalancing I and Q. The least draw then lay
+   3.8 dB below the nominal model at tt, while the transistors' ten samples lost 0.4 dB. The sweep
+   now compares each sample with the nominal parameters moved to its own
+   code, and takes the spreads about each sample's mean: Gm 0.22 % for an
+   input unit and 0.15 % for a coupling pair, node capacitance 0.70 %.
+   The least of 100 draws at ss_hot (28.5 dB) then sits beside the
+   transistors' worst sample (28.6 dB).
 

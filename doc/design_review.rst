@@ -82,7 +82,8 @@ short, its severity, what was changed and where the project now covers it.
        on both inputs, because half of such noise is image.
      - serious in one reading
      - No change to the held figure. The noise bench prints both
-       figures.
+       figures, and the datasheet (Noise) gives both definitions with
+       both figures at every corner from the sign-off run.
      - ``tests/signal.test``: a noiseless filter with known source
        resistors, checking both figures.
    * - 8

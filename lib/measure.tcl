@@ -546,8 +546,9 @@ proc measure::phase_margin {freqs vx1 ix1 vx2 ix2} {
 # "wrdata file f a b" with complex a and b a row reads
 #   f re(a) im(a) f re(b) im(b)
 # A header line from wr_vecnames is rejected as a non-numeric field. Blank
-# lines carry no data and are skipped.
-proc measure::read_table {file ncols} {
+# lines carry no data and are skipped, and so are lines that start with '#'
+# when comments is true (the project's own tables).
+proc measure::read_table {file ncols {comments 0}} {
     set what "measure::read_table"
     if {![string is integer -strict $ncols] || $ncols < 1} {
         error "$what: ncols must be a positive integer, got \"$ncols\""
@@ -562,7 +563,8 @@ proc measure::read_table {file ncols} {
     set line_number 0
     foreach line [split $text \n] {
         incr line_number
-        if {[string trim $line] eq ""} {
+        set trimmed [string trim $line]
+        if {$trimmed eq "" || ($comments && [string index $trimmed 0] eq "#")} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]

@@ -8,19 +8,28 @@ namespace eval model {
     variable binary [file join $root build model invif_tb]
 }
 
+# The six integrators by the names the parameter file uses (s1.i to s3.q)
+proc model::integrators {} {
+    set result {}
+    foreach section {1 2 3} {
+        foreach line {i q} {
+            lappend result s$section.$line
+        }
+    }
+    return $result
+}
+
 # Every name the testbench reads, in the order the file gives them
 proc model::names {} {
     set names {f0_hz}
-    foreach section {1 2 3} {
-        foreach line {i q} {
-            foreach unit {gi gc1 gc2} {
-                foreach what {gm phase_deg go} {
-                    lappend names s$section.$line.$unit.$what
-                }
+    foreach integrator [model::integrators] {
+        foreach unit {gi gc1 gc2} {
+            foreach what {gm phase_deg go} {
+                lappend names $integrator.$unit.$what
             }
-            foreach what {rl cp cn} {
-                lappend names s$section.$line.$what
-            }
+        }
+        foreach what {rl cp cn} {
+            lappend names $integrator.$what
         }
     }
     return $names
@@ -71,42 +80,15 @@ proc model::run {params_file out_file args} {
     return [model::read_response $out_file]
 }
 
-# A table whose lines starting with '#' are comments
-proc model::read_rows {file ncols} {
-    if {[catch {open $file r} channel]} {
-        error "model::read_rows: cannot read \"$file\": $channel"
-    }
-    set text [read $channel]
-    close $channel
-    set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $ncols} {
-            error "model::read_rows: $file line $number has [llength $fields] fields, expected $ncols"
-        }
-        lappend rows [lmap field $fields {measure::number $field "$file line $number"}]
-    }
-    return $rows
-}
-
 proc model::read_response {file} {
     set response [dict create freqs {} posI {} posQ {} negI {} negQ {}]
-    foreach row [model::read_rows $file 9] {
+    foreach row [measure::read_table $file 9 1] {
         lassign $row f pire piim pqre pqim nire niim nqre nqim
         dict lappend response freqs $f
         dict lappend response posI [list $pire $piim]
         dict lappend response posQ [list $pqre $pqim]
         dict lappend response negI [list $nire $niim]
         dict lappend response negQ [list $nqre $nqim]
-    }
-    if {[llength [dict get $response freqs]] == 0} {
-        error "model::read_response: no points in $file"
     }
     return $response
 }

@@ -54,7 +54,7 @@ proc irr_of {params tag} {
 
 proc read_codes {corner} {
     set codes [dict create]
-    foreach row [model::read_rows [file join [run_folder corners model_codes $corner] codes.txt] 4] {
+    foreach row [measure::read_table [file join [run_folder corners model_codes $corner] codes.txt] 4 1] {
         lassign $row code cp cn conductance
         dict set codes [expr {int($code)}] [list $cp $cn $conductance]
     }
@@ -66,7 +66,7 @@ proc read_codes {corner} {
 proc at_code {params codes from to} {
     lassign [dict get $codes $from] cp0 cn0 g0
     lassign [dict get $codes $to] cp cn conductance
-    foreach integrator [integrators] {
+    foreach integrator [model::integrators] {
         dict set params $integrator.cp [expr {[dict get $params $integrator.cp] + $cp - $cp0}]
         dict set params $integrator.cn [expr {[dict get $params $integrator.cn] + $cn - $cn0}]
         foreach unit {gi gc1 gc2} {
@@ -75,16 +75,6 @@ proc at_code {params codes from to} {
         }
     }
     return $params
-}
-
-proc integrators {} {
-    set result {}
-    foreach section {1 2 3} {
-        foreach line {i q} {
-            lappend result s$section.$line
-        }
-    }
-    return $result
 }
 
 proc gauss {} {
@@ -173,7 +163,7 @@ for {set sample 1} {$sample <= 10} {incr sample} {
     # centre, which the trim takes out, and leaves I and Q balanced. Only
     # each unit's departure from its sample's mean is unit mismatch.
     set shifts [dict create]
-    foreach integrator [integrators] {
+    foreach integrator [model::integrators] {
         foreach unit {gi gc1} {
             dict lappend shifts gm_$unit [expr {[dict get $params $integrator.$unit.gm] / [dict get $reference $integrator.$unit.gm] - 1}]
             dict lappend shifts phase_$unit [expr {[dict get $params $integrator.$unit.phase_deg] - [dict get $reference $integrator.$unit.phase_deg]}]
@@ -212,7 +202,7 @@ set worst [lindex [lsort -real -index 4 $sample_rows] 0]
 set worst_sample [lindex $worst 0]
 set worst_params $samples($worst_sample)
 set groups [dict create]
-foreach integrator [integrators] {
+foreach integrator [model::integrators] {
     dict set groups "$integrator input unit" [list $integrator.gi.gm $integrator.gi.phase_deg]
     dict set groups "$integrator coupling pair" [list $integrator.gc1.gm $integrator.gc1.phase_deg $integrator.gc2.gm $integrator.gc2.phase_deg]
     dict set groups "$integrator nodes" [list $integrator.cp $integrator.cn $integrator.gi.go $integrator.gc1.go $integrator.gc2.go]
@@ -238,7 +228,7 @@ foreach corner $corners {
     set results {}
     for {set draw 1} {$draw <= $draws} {incr draw} {
         set params $base
-        foreach integrator [integrators] {
+        foreach integrator [model::integrators] {
             foreach unit {gi gc1 gc2} {
                 # The samples give the coupling pair's sum and each node's
                 # conductance shared by three units, so one unit's own

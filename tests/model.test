@@ -1,7 +1,7 @@
 # Real-number model against the closed-form section response
 
 source [file join [file dirname [file normalize [info script]]] cases common.tcl]
-source [file join $root lib measure.tcl]
+source [file join $root lib model.tcl]
 
 set model [file join $root build model invif_tb]
 set scratch [scratch_directory model]
@@ -18,23 +18,11 @@ proc run_model {case out args} {
 
 # Rows of {f pos_i pos_q neg_i neg_q}, each phasor a {re im} pair
 proc read_response {file} {
-    set channel [open $file r]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    if {![string match "#*" [lindex $lines 0]]} {
-        error "$file: first line is not a header: [lindex $lines 0]"
+    set response [model::read_response $file]
+    lmap f [dict get $response freqs] pos_i [dict get $response posI] pos_q [dict get $response posQ] \
+        neg_i [dict get $response negI] neg_q [dict get $response negQ] {
+        list $f $pos_i $pos_q $neg_i $neg_q
     }
-    set rows {}
-    foreach line [lrange $lines 1 end] {
-        set fields [measure::numbers $line "$file row"]
-        if {[llength $fields] != 9} {
-            error "$file: expected 9 columns, got [llength $fields]"
-        }
-        lassign $fields f pos_i_re pos_i_im pos_q_re pos_q_im neg_i_re neg_i_im neg_q_re neg_q_im
-        lappend rows [list $f [list $pos_i_re $pos_i_im] [list $pos_q_re $pos_q_im] \
-                          [list $neg_i_re $neg_i_im] [list $neg_q_re $neg_q_im]]
-    }
-    return $rows
 }
 
 proc response {case args} {
@@ -84,16 +72,7 @@ proc line_of {case name} {
 
 proc read_case {case} {
     global cases
-    set channel [open [file join $cases $case] r]
-    set parameters {}
-    foreach line [split [read $channel] \n] {
-        if {[string trim $line] eq "" || [string match "#*" [string trim $line]]} {
-            continue
-        }
-        dict set parameters [lindex $line 0] [lindex $line 1]
-    }
-    close $channel
-    return $parameters
+    model::read_params [file join $cases $case]
 }
 
 proc unit_g {parameters unit} {

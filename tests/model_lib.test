@@ -44,13 +44,15 @@ test model_lib-1.5 {reading a file that is not name and value fails} -body {
     model::read_params $file
 } -returnCodes error -match glob -result {*is not a name and a value}
 
-test model_lib-2.1 {comment lines are skipped and the width is checked} -body {
-    set file [file join $scratch rows.txt]
+test model_lib-2.1 {the testbench's header line is skipped} -body {
+    set file [file join $scratch one.txt]
     set handle [open $file w]
-    puts $handle "# a b\n1 2\n\n3 4 5"
+    puts $handle "# f_hz pos_i_re pos_i_im pos_q_re pos_q_im neg_i_re neg_i_im neg_q_re neg_q_im"
+    puts $handle "2e6 1 0 0 -1 0.01 0 0 0.01"
     close $handle
-    model::read_rows $file 2
-} -returnCodes error -result "model::read_rows: $scratch/rows.txt line 4 has 3 fields, expected 2"
+    set response [model::read_response $file]
+    list [dict get $response freqs] [model::irr_min $response 2e6 2e6]
+} -result {2000000.0 40.0}
 
 test model_lib-2.2 {an output with no points fails} -body {
     set file [file join $scratch empty.txt]
@@ -58,7 +60,7 @@ test model_lib-2.2 {an output with no points fails} -body {
     puts $handle "# f_hz pos_i_re pos_i_im pos_q_re pos_q_im neg_i_re neg_i_im neg_q_re neg_q_im"
     close $handle
     model::read_response $file
-} -returnCodes error -match glob -result {*no points*}
+} -returnCodes error -match glob -result {*holds no data rows}
 
 test model_lib-3.1 {the integrator's RL is four segments from outp to outn} -body {
     set segments [model::rl_segments [file join $root netlist integrator.spice]]

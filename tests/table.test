@@ -22,6 +22,14 @@ test table-1.3 {scale repeated before the second vector} -body {
     lsort -unique [lmap row $rows {expr {[lindex $row 0] == [lindex $row 3]}}]
 } -result 1
 
+test table-1.4 {comment lines are skipped only when asked} -body {
+    set file [file join [scratch_directory table] commented.txt]
+    set handle [open $file w]
+    puts $handle "# code fc_hz\n0 2.8e6\n1 2.7e6"
+    close $handle
+    list [measure::read_table $file 2 1] [catch {measure::read_table $file 2}]
+} -result {{{0.0 2800000.0} {1.0 2700000.0}} 1}
+
 test table-2.1 {missing file} -body {
     measure::read_table [file join $cases no_such_table.txt] 6
 } -returnCodes error -match glob -result {*cannot read*no_such_table.txt*}
