@@ -51,7 +51,7 @@ picture: layout
 
 # Each block's shortest bench once at the crossings, outside CI; the log is
 # what doc/crossings.rst records
-CROSSINGS := ss_cold_low,ff_hot_low,ss_hot_low,ff_cold_high
+CROSSINGS := ss_cold_low,ff_hot_low,ss_hot_low,ff_cold_high,ff_hot_high
 crossings: netlists layout
 	@mkdir -p build
 	@status=0; \

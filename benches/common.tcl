@@ -6,6 +6,9 @@ namespace eval bench {
 
     # the circuit under test: the whole filter, or one section (bench section)
     variable dut invif
+
+    # no load on the outputs, for the output impedance alone
+    variable unloaded 0
 }
 
 source [file join $bench::root lib measure.tcl]
@@ -82,15 +85,16 @@ proc bench::under_test {} {
     variable dut
     switch -- $dut {
         invif {
-            return {
-XF iinp iinn qinp qinn ioutp ioutn qoutp qoutn trim0 trim1 trim2 trim3 trim4 vdd 0 invif
-
-* next stage's input and routing
-CLIP ioutp 0 1p
-CLIN ioutn 0 1p
-CLQP qoutp 0 1p
-CLQN qoutn 0 1p
-}
+            set text "\nXF iinp iinn qinp qinn ioutp ioutn qoutp qoutn trim0 trim1 trim2 trim3 trim4 vdd 0 invif\n"
+            if {$bench::unloaded} {
+                return $text
+            }
+            set load [bench::load]
+            append text "\n* next stage's input and routing\n"
+            foreach {name node} {CLIP ioutp CLIN ioutn CLQP qoutp CLQN qoutn} {
+                append text "$name $node 0 $load\n"
+            }
+            return $text
         }
         section {
             set text {
@@ -151,6 +155,18 @@ EHOLD hold 0 vcm 0 1
         }
     }
     return $text
+}
+
+# Load on each output: the next stage's 1 pF, or a row's cload
+proc bench::load {} {
+    if {![info exists ::env(SIGNOFF_CLOAD)] || $::env(SIGNOFF_CLOAD) eq ""} {
+        return 1p
+    }
+    set load $::env(SIGNOFF_CLOAD)
+    if {![regexp {^([0-9]*\.?[0-9]+)p$} $load -> picofarads] || $picofarads <= 0 || $picofarads > 100} {
+        error "cload '$load' is not a capacitance in pF such as 2p"
+    }
+    return $load
 }
 
 # invif's estimated wire load on the lines that every section shares
@@ -264,10 +280,18 @@ proc bench::trim_phases {{after ""}} {
     return $phases
 }
 
+# The code whose I-path phase is nearest zero, and whether the sweep crossed zero
+proc bench::trim_choice {} {
+    set choice [trim::choose [bench::trim_phases]]
+    set code [dict get $choice code]
+    set note [expr {[dict get $choice crossed] ? "" : ", no code crosses zero"}]
+    puts stderr [format "trim: code %d at %s, %+.2f degrees%s" \
+            $code [bench::setting CORNER] [dict get $choice phase] $note]
+    return $choice
+}
+
 proc bench::trim {} {
-    set code [trim::pick [bench::trim_phases]]
-    puts stderr "trim: code $code at [bench::setting CORNER]"
-    return $code
+    return [dict get [bench::trim_choice] code]
 }
 
 # Centre frequency of the positive-sequence I response at each code, one

@@ -6,13 +6,10 @@ set target 2e6
 # The trim ends first, on the same draw as the trim
 lassign [bench::centres fc_ends {0 31} "dec 200 3e5 8e6"] centre(code0) centre(code31)
 
-# Where no code centres the filter, a tester takes the end nearest 2 MHz.
-# We measure there too, so the rows read the miss instead of no value.
-if {[catch {bench::trim} code]} {
-    puts stderr "fc: $code"
-    set code [expr {$centre(code31) > $target ? 31 : 0}]
-    puts stderr "fc: no code centres the filter, code $code taken"
-}
+# Where no code crosses zero the trim still leaves the code nearest zero,
+# and reach_pct reads the miss
+set choice [bench::trim_choice]
+set code [dict get $choice code]
 set centre(trimmed) [lindex [bench::centres fc [list $code] "dec 200 3e5 8e6"] 0]
 
 bench::figure error_pct [measure::error_pct $centre(trimmed) $target]
@@ -21,3 +18,5 @@ bench::figure fc_mhz [expr {$centre(trimmed) / 1e6}]
 bench::figure fc_code0_mhz [expr {$centre(code0) / 1e6}]
 bench::figure fc_code31_mhz [expr {$centre(code31) / 1e6}]
 bench::figure trim_code $code
+bench::figure trim_crossed [dict get $choice crossed]
+bench::figure trim_phase_deg [dict get $choice phase]

@@ -34,3 +34,6 @@ if {[llength [dict get $result faults]] == 0} {
 puts [format "settle_us = %.3f" [dict get $result settle_us]]
 puts [format "idd_ua = %.1f" [expr {1e6 * [dict get $result idd]}]]
 puts [format "vcm_v = %.4f" [dict get $result vcm]]
+puts [format "# largest output common-mode error %+.1f mV at %s" \
+        [expr {1e3 * [dict get $result cm_error]}] [dict get $result cm_worst]]
+puts [format "cm_error_mv = %.2f" [expr {1e3 * abs([dict get $result cm_error])}]]

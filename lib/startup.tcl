@@ -94,8 +94,9 @@ proc startup::entry {times values centre band} {
     return [expr {$ta + ($da - $band) / ($da - $db) * ($tb - $ta)}]
 }
 
-# Returns a dict: settle_us, idd, the designed current, and the faults found
-# in the final state. Any fault makes settle_us the whole run after the ramp.
+# Returns a dict: settle_us, idd, the designed current, the largest output
+# common-mode error against vcm (signed, and its vector), and the faults
+# found in the final state. Any fault makes settle_us the whole run after the ramp.
 proc startup::judge {rows temp res} {
     variable ramp_end
     variable stop
@@ -128,8 +129,14 @@ proc startup::judge {rows temp res} {
     if {$vcm < $vcm_low || $vcm > $vcm_high} {
         lappend faults [format "vcm %.4g V outside %g to %g V" $vcm $vcm_low $vcm_high]
     }
+    set cm_error 0.0
+    set cm_worst ""
     foreach name {cm_i1 cm_q1 cm_i2 cm_q2 cm_i3 cm_q3} {
         set offset [expr {[dict get $final $name] - $vcm}]
+        if {$cm_worst eq "" || abs($offset) > abs($cm_error)} {
+            set cm_error $offset
+            set cm_worst $name
+        }
         if {abs($offset) > $cm_window} {
             lappend faults [format "%s %.4g V is %+.1f mV from vcm" \
                     $name [dict get $final $name] [expr {1e3 * $offset}]]
@@ -176,5 +183,6 @@ proc startup::judge {rows temp res} {
         set settle_us [expr {max(0.0, 1e6 * ($settle - $ramp_end))}]
     }
     return [dict create settle_us $settle_us idd $idd design $design vcm $vcm \
+            cm_error $cm_error cm_worst $cm_worst \
             slowest $slowest entries $entries faults $faults]
 }

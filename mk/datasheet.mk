@@ -6,12 +6,17 @@ FC_CODES_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low
 FILTER_RUN := build/signoff/invif
 SECTION_RUN := build/signoff/complex_section
 
-.PHONY: fc-codes datasheet
+.PHONY: fc-codes zout datasheet
 
 # Every corner in one call, into a folder of its own
 fc-codes: netlists layout
 	$(SIGNOFF) sim signoff/invif.toml fc_codes --corner $(FC_CODES_CORNERS) \
 	  -j 4 --out $(DATASHEET_DIR)/fc_codes
+
+# Differential output impedance at every corner, for the datasheet's output table
+zout: netlists layout
+	$(SIGNOFF) sim signoff/invif.toml zout --corner $(FC_CODES_CORNERS) \
+	  -j 4 --out $(DATASHEET_DIR)/zout
 
 # Plots first, so that they are drawn even while one configuration's run is missing
 datasheet: gnuplot

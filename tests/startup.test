@@ -141,6 +141,39 @@ test short-row {a row with a missing column fails} -body {
     startup::judge $rows 27 typ
 } -returnCodes error -match glob -result {*fields*}
 
+test cm-error-high {the largest common-mode error keeps its sign and vector} -body {
+    set finals [healthy]
+    dict set finals cm_q1 1.085
+    dict set finals cm_i3 1.04
+    set result [startup::judge [table $finals [every 12.75e-6]] 27 typ]
+    list [dict get $result cm_worst] [format %.4f [dict get $result cm_error]]
+} -result {cm_q1 0.0250}
+
+test cm-error-low {a larger error below vcm wins over a smaller one above} -body {
+    set finals [healthy]
+    dict set finals cm_q1 1.085
+    dict set finals cm_i3 1.03
+    set result [startup::judge [table $finals [every 12.75e-6]] 27 typ]
+    list [dict get $result cm_worst] [format %.4f [dict get $result cm_error]]
+} -result {cm_i3 -0.0300}
+
+test cm-error-order {the same two errors in the other order give the same worst} -body {
+    set finals [healthy]
+    dict set finals cm_i1 1.03
+    dict set finals cm_q3 1.085
+    set result [startup::judge [table $finals [every 12.75e-6]] 27 typ]
+    list [dict get $result cm_worst] [format %.4f [dict get $result cm_error]]
+} -result {cm_i1 -0.0300}
+
+test post-cm-error {the post script prints the error's magnitude in mV} -body {
+    set folder [scratch_directory startup_cm_error]
+    set finals [healthy]
+    dict set finals cm_i2 1.022
+    write_table $folder [table $finals [every 12.75e-6]]
+    lassign [run_post $folder 27 typ] failed output
+    list $failed [figure $output cm_error_mv]
+} -result {0 38.00}
+
 test post-dead {the post script prints the stop time for a dead bias} -body {
     set folder [scratch_directory startup_dead]
     set finals [every 0.2]

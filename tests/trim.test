@@ -65,19 +65,41 @@ test trim-2.4 {sweep wrapping at the code 31 end picks the mid code} -body {
     trim::pick [wrap_all [sweep 170.0 -11.5]]
 } -result 15
 
-test trim-2.5 {code 0 beyond +180 fails instead of picking from the wrong turn} -body {
-    trim::pick [wrap_all [sweep 200.0 -9.0]]
-} -returnCodes error -match glob -result {*does not cross zero*}
+test trim-2.5 {code 0 beyond +180 is taken a turn up and still crosses} -body {
+    set choice [trim::choose [wrap_all [sweep 200.0 -9.0]]]
+    list [dict get $choice code] [dict get $choice crossed] [dict get $choice phase]
+} -match near -result {{22 1 2.0} 1e-9}
 
-# Sweeps that cannot trim
+test trim-2.6 {far end wrapped near zero does not beat a crossing} -body {
+    dict get [trim::choose [wrap_all [sweep 113.5 -15.2]]] crossed
+} -result 1
 
-test trim-3.1 {all phases above zero} -body {
-    trim::pick [sweep 10.0 2.0]
-} -returnCodes error -match glob -result {*does not cross zero*}
+# Sweeps that do not cross: the code nearest zero, flagged
 
-test trim-3.2 {all phases below zero} -body {
-    trim::pick [sweep -1.0 -5.0]
-} -returnCodes error -match glob -result {*does not cross zero*}
+test trim-3.1 {all phases above zero on a rising sweep picks code 0} -body {
+    set choice [trim::choose [sweep 10.0 2.0]]
+    list [dict get $choice code] [dict get $choice crossed] [trim::pick [sweep 10.0 2.0]]
+} -result {0 0 0}
+
+test trim-3.2 {all phases below zero on a falling sweep picks code 0} -body {
+    set choice [trim::choose [sweep -1.0 -5.0]]
+    list [dict get $choice code] [dict get $choice crossed]
+} -result {0 0}
+
+test trim-3.2a {all phases above zero on a falling sweep picks code 31} -body {
+    set choice [trim::choose [sweep 70.0 -2.0]]
+    list [dict get $choice code] [dict get $choice crossed] [dict get $choice phase]
+} -match near -result {{31 0 8.0} 1e-9}
+
+test trim-3.2b {all phases below zero on a rising sweep picks code 31} -body {
+    set choice [trim::choose [sweep -70.0 2.0]]
+    list [dict get $choice code] [dict get $choice crossed]
+} -result {31 0}
+
+test trim-3.2c {a sweep wholly beyond +180 is taken on the turn nearest zero} -body {
+    set choice [trim::choose [wrap_all [sweep 250.0 -7.0]]]
+    list [dict get $choice code] [dict get $choice crossed] [dict get $choice phase]
+} -match near -result {{31 0 33.0} 1e-9}
 
 test trim-3.3 {31 phases} -body {
     trim::pick [sweep 61.0 -4.0 31]

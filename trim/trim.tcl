@@ -51,38 +51,48 @@ proc trim::unwrap {degrees_list} {
 
 # Code nearest zero phase
 
-proc trim::pick {phases} {
+# The sweep is unwrapped along the codes, but its turn is not known: code 0
+# may lie beyond +180 degrees at a fast corner, and the far end near -360 at
+# a slow one, where a wrapped phase of a few degrees is no centre. We try the
+# sweep one turn either way and keep the turn on which it crosses zero, or,
+# where none does, the turn that brings it nearest zero.
+proc trim::choose {phases} {
     variable codes
 
     if {[catch {llength $phases} count]} {
-        error "trim::pick: phases are not a valid list"
+        error "trim::choose: phases are not a valid list"
     }
     if {$count != $codes} {
-        error "trim::pick: expected $codes phases, one per trim code, got $count"
+        error "trim::choose: expected $codes phases, one per trim code, got $count"
     }
 
     set unwrapped [unwrap $phases]
+    set best ""
+    foreach turn {0 1 -1} {
+        set shifted [lmap phase $unwrapped {expr {$phase + 360.0 * $turn}}]
+        set lowest [tcl::mathfunc::min {*}$shifted]
+        set highest [tcl::mathfunc::max {*}$shifted]
+        set crosses [expr {$lowest <= 0.0 && $highest >= 0.0}]
 
-    # Code 0 anchors the unwrap. If its true phase is beyond +180 the simulator
-    # reports it a turn low, the whole sweep lands below zero and we fail here
-    # rather than pick a code from the wrong turn.
-    set lowest [tcl::mathfunc::min {*}$unwrapped]
-    set highest [tcl::mathfunc::max {*}$unwrapped]
-    if {$lowest > 0.0 || $highest < 0.0} {
-        error [format "trim::pick: unwrapped phase does not cross zero over\
-                codes 0 to %d (range %.3f to %.3f degrees)"\
-                [expr {$codes - 1}] $lowest $highest]
-    }
+        # Ties go to the lower code because only a strictly nearer value replaces it
+        set code 0
+        set distance [expr {abs([lindex $shifted 0])}]
+        for {set candidate 1} {$candidate < $codes} {incr candidate} {
+            if {abs([lindex $shifted $candidate]) < $distance} {
+                set code $candidate
+                set distance [expr {abs([lindex $shifted $candidate])}]
+            }
+        }
 
-    # Ties go to the lower code because only a strictly nearer value replaces the best.
-    set best 0
-    set distance [expr {abs([lindex $unwrapped 0])}]
-    for {set code 1} {$code < $codes} {incr code} {
-        set candidate [expr {abs([lindex $unwrapped $code])}]
-        if {$candidate < $distance} {
-            set best $code
-            set distance $candidate
+        if {$best eq ""
+                || ($crosses && ![dict get $best crossed])
+                || ($crosses == [dict get $best crossed] && $distance < abs([dict get $best phase]))} {
+            set best [dict create code $code crossed $crosses phase [lindex $shifted $code]]
         }
     }
     return $best
+}
+
+proc trim::pick {phases} {
+    return [dict get [choose $phases] code]
 }

@@ -14,7 +14,9 @@ MN1/MN2 1:8 with RB 62.5 um (about 14.4 kohm); vbn is the
 gate of MN1. MP1/MP2 L=2 for output resistance.} 640 -120 0 0 0.3 0.3 {}
 T {vbp: replica of the fixed load at the core current.
 RR:RF sets its share. MPR at L=1: at L=0.5 its DIBL at
-the diode's large Vsd left the loads short at ss.} 1200 -760 0 0 0.3 0.3 {}
+the diode's large Vsd left the loads short at ss.
+RR 84 um centres the output common mode between
+ss_cold_low (-32 mV) and ff_hot_high (+33 mV).} 1200 -760 0 0 0.3 0.3 {}
 T {vcm: replica of the input side
 Pair device, degeneration and tail headroom, so
 vcm sits near 1.0 V and tracks the pair Vgs. RV 300 um
@@ -260,7 +262,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1320 -560 2 1 {name=RR
 W=0.69
-L=90
+L=84
 model=res_high_po
 spiceprefix=X
 mult=1}

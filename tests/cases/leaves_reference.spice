@@ -105,7 +105,7 @@ XMS3 su vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.6
 * vbp replica of the fixed load
 XMN3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMPR vbp vbp rr vdd sky130_fd_pr__pfet_01v8 L=1 W=22.86 nf=1 ad=6.63 as=6.63 pd=46.3 ps=46.3
-XRR vdd rr vss sky130_fd_pr__res_high_po W=0.69 L=90 mult=1
+XRR vdd rr vss sky130_fd_pr__res_high_po W=0.69 L=84 mult=1
 * vcm replica of the input side
 XMP3 vcm pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XMNV vcm vcm rv vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=2 ad=4.64 as=9.28 pd=34.3 ps=68.6
