@@ -18,7 +18,10 @@ outp is the drain of the inn device, so the current
 into outp is +Gm (vinp - vinn).} 1240 -420 0 0 0.3 0.3 {}
 T {Degeneration halves, about 6.9 kohm each
 One tail for both: with the body effect they set
-Gm = 50 uS, and the tail noise stays common-mode.} 1240 -250 0 0 0.3 0.3 {}
+Gm = 50 uS, and the tail noise stays common-mode.
+Gm matching: 2.85 x 59.2 um, four times the area of
+1.41 x 28.7, halves the resistor mismatch that sets
+the unit's Gm spread.} 1240 -250 0 0 0.3 0.3 {}
 T {Tail, 10x the bias diode
 55 uA, saturated at about 0.2 V} 820 -130 0 0 0.3 0.3 {}
 N 120 -700 200 -700 {lab=vdd}
@@ -145,14 +148,14 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 200 -230 2 1 {name=R1
-W=1.41
-L=28.7
+W=2.85
+L=59.2
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1080 -230 2 0 {name=R2
-W=1.41
-L=28.7
+W=2.85
+L=59.2
 model=res_high_po
 spiceprefix=X
 mult=1}

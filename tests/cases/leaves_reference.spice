@@ -2,8 +2,8 @@
 .subckt transconductor inp inn outp outn vcmfb vbp vbn vdd vss
 XM1 outn inp sp vss sky130_fd_pr__nfet_01v8 L=0.5 W=320 nf=16 ad=11.6 as=12.76 pd=92.6 ps=101.9 nrd=0 nrs=0
 XM2 outp inn sn vss sky130_fd_pr__nfet_01v8 L=0.5 W=320 nf=16 ad=11.6 as=12.76 pd=92.6 ps=101.9 nrd=0 nrs=0
-XR1 sp tail vss sky130_fd_pr__res_high_po W=1.41 L=28.7 mult=1
-XR2 sn tail vss sky130_fd_pr__res_high_po W=1.41 L=28.7 mult=1
+XR1 sp tail vss sky130_fd_pr__res_high_po W=2.85 L=59.2 mult=1
+XR2 sn tail vss sky130_fd_pr__res_high_po W=2.85 L=59.2 mult=1
 XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=60 nf=6 ad=8.7 as=10.2 pd=70 ps=82 nrd=0 nrs=0
 XMF1 outp vbp fp1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=3.48 pd=23.5 ps=28.2
 XMF2 outn vbp fp2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=3.48 pd=23.5 ps=28.2
