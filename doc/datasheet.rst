@@ -284,14 +284,28 @@ tone on both inputs (Q lagging I by 90 degrees, through the source
 impedance) and measures the phase of the differential I output against
 the differential I input. Each section is real at its pole, so the phase
 of the cascade at 2 MHz passes through zero at the code that centres the
-filter on 2 MHz. The procedure then
+filter on 2 MHz. The trim picks the code whose phase is nearest zero:
 
-1. unwraps the 32 phases along the code sweep, moving each by whole turns
-   to within 180 degrees of the one before it,
-2. fails if the unwrapped phase does not cross zero between codes 0 and
-   31, which means that no code centres the filter,
-3. returns the code whose unwrapped phase is nearest zero, the lower code
-   on a tie.
+1. The 32 phases are unwrapped along the code sweep, each moved by whole
+   turns to within 180 degrees of the one before it.
+2. The whole sweep is tried as measured and one turn either way. The turn
+   on which it crosses zero is kept. Where it crosses on none, the turn
+   that brings it nearest zero is kept.
+3. The code whose phase is nearest zero on that turn is returned, the
+   lower code on a tie, together with whether the sweep crossed zero.
+
+The pick is always defined. A part whose sweep does not cross zero is left
+at the end of the range nearest 2 MHz, and the fc bench reads the miss as
+a negative trim reach (row fc_reach) while it prints the crossing as a
+figure (trim_crossed, 1 or 0).
+
+The tone should be no larger than 150 mVpp differential on each input
+pair, the level of the IM3 row, where the filter is linear to better than
+-40 dBc. After each code change the tester must wait at least 5 us before
+it measures. Each section's envelope decays with a time constant of
+1/(2 pi 0.98 MHz) = 162 ns, and the error of three sections in cascade
+falls to 0.01 % in 14 time constants (2.3 us), so 5 us leaves room for
+the trim pins' edges and the tester's own filtering.
 
 Three sections turn the phase by more than 180 degrees between the ends of
 the sweep, which is why the unwrap comes first. Every bench that reports a

@@ -198,7 +198,7 @@ Layout
 ------
 
 The section is drawn by ``layout/complex_section.tcl`` from three leaf
-tiles: the transconductor unit (41.6 um wide), the cmfb with RL, and the
+tiles: the transconductor unit (44.5 um wide), the cmfb with RL, and the
 capacitor array. Three units abut in a row, so their metal2 straps join.
 The cmfb tile sits 16 um beyond the row, and the gap carries the output
 risers. The Q row is the I row mirrored about a channel of eight metal2
@@ -223,14 +223,36 @@ Every finger a device
    operating point of one section with its load (the section bench's deck
    at tt, run by hand with ngspice's ``rusage``) then took 1555 Newton
    iterations on 4035 equations, against 270 on 1199 for the schematic,
-   and one nominal section bench at tt ran 5 min 20 s against 10 s. Magic's extraction
-   with ``ext2spice merge conservative`` gives a merged group as one device
-   with M, which shares one mismatch draw that the kit sizes for a single
-   finger. ``layout/fingers.tcl`` restates such a group as the schematic
-   draws it (W summed, nf equal to M, junctions summed), and signoff takes
-   that netlist through its ``extracted`` key after matching it to the
-   schematic. The nominal section bench at tt now runs in 42 s, and the
-   same operating point takes 825 iterations on 1375 equations.
+   and one nominal section bench at tt ran 5 min 20 s against 10 s.
+   ``layout/fingers.tcl`` therefore regroups Magic's per-finger
+   extraction (``ext2spice merge none``) into the schematic's finger
+   groups: fingers of the same model, gate, body, length and width
+   between the same two diffusion nets, in either order, become one
+   device with W summed and nf equal to the count. signoff takes that
+   netlist through its ``extracted`` key after matching it to the
+   schematic. The nominal section bench at tt now runs in about 21 s on
+   two cores, and the operating point takes 825 iterations on 1375
+   equations.
+
+Junction area moved by the merge
+   The first regrouping started from ``ext2spice merge conservative``,
+   which writes one finger's ad and as times M. Multiplied by the count,
+   that moved junction area between nets and lost the end fingers: the
+   four output nodes had 182, 223, 176 and 223 um2 of drain and source
+   area against 214 each, and 69.6 um2 was dropped in all. Each finger's
+   ad, as, pd and ps are now summed onto the net that finger touches, so
+   a finger that is turned round adds its drain area to the group's
+   source. ``fingers.tcl`` compares the per-net totals of its input and
+   its output (junction area and perimeter, finger count, width on each
+   terminal, resistor length, MIM area and every capacitor) and fails on
+   any difference. We compared the same totals, once, with signoff's own
+   per-finger extraction of the section (``signoff extract`` on a scratch
+   configuration without the ``extracted`` key, nets matched through the
+   device numbers): area, perimeter, finger count, W and capacitance
+   agree on all 140 nets, and each output node has 214.02 um2. The fix
+   moved the section bench at ss_hot from 10.011 to 10.021 dB and the
+   filter's least IRR at ss_hot from 29.50 to 29.52 dB (``signoff sim``
+   runs on the old array).
 
 Capacitance that the trim must cover
    An off bank unit still couples to its node through its bottom plate's
@@ -442,13 +464,15 @@ Stretch row under mismatch
 Fault that moves the model
    A degeneration resistor drawn at the wrong length in both views passes
    LVS, so it was planted as such (``tests/faults/rdeg_length.patch``,
-   24 um for 28.7 um). The units are 15 % stronger (model bench at ss_hot:
-   50.7 uS against 43.9 uS), and at ff_cold the centre sits above 2 MHz at
-   every code. The trim search then found no crossing and the fc bench
-   stopped, so the row read no value, which a fault check does not count.
-   The fc bench now measures codes 0 and 31 first and, where no code
-   centres the filter, takes the end nearest 2 MHz as a tester would. With
-   the fault fc_reach reads -6.9 % and fc_trimmed 6.9 % at ff_cold.
+   first 24 um for 28.7 um, now 49.7 um for 59.2 um). The units are 15 %
+   stronger (transconductor bench at ss_hot: 50.55 uS against 43.78 uS),
+   and at ff_cold the centre sits above 2 MHz at every code. The trim
+   search of the time then found no crossing and the fc bench stopped, so
+   the row read no value, which a fault check does not count. The trim now
+   returns the code nearest zero in every case and says whether the sweep
+   crossed (see Trim rule). With the fault fc_reach reads -7.12 % at
+   ff_cold, with code 31 and no crossing (``signoff sim`` of the fc bench
+   on the resized resistors).
    The first version of the fault drew the short resistors in the tile
    alone. signoff refused the extraction as not the cell's (the sizes
    differ from the schematic), which is a crash and not a catch, so the
