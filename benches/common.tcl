@@ -364,3 +364,10 @@ wrdata ${name}_out.txt onoise_spectrum"
 proc bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+# The AC runs of bench::irr_min, read back as a response: freqs and the
+# posI, posQ, negI and negQ phasors at every point
+proc bench::irr_response {name code {fmin 1.5e6} {fmax 2.5e6} {points 101}} {
+    bench::irr_min $name $code $fmin $fmax $points
+    return [measure::sequence_response [bench::table ${name}_pos.txt 5] [bench::table ${name}_neg.txt 5]]
+}

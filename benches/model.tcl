@@ -1,4 +1,4 @@
-# model: the real-number model against the transistors, IRR at 2 MHz after trim
+# model: the real-number model against the transistors, IRR at 2 MHz and over the band after trim
 source [file join [file dirname [info script]] common.tcl]
 source [file join $bench::root lib model.tcl]
 
@@ -11,6 +11,13 @@ proc node {integrator} { string map {. ""} $integrator }
 
 set code [bench::trim]
 set transistors [bench::irr_min irr2 $code $f0 $f0 1]
+
+# and over the band, I and Q apart
+set fmin 1.5e6
+set fmax 2.5e6
+set points 101
+set transistors_response [bench::irr_response irr_band $code $fmin $fmax $points]
+set transistors_band [model::irr_apart $transistors_response $fmin $fmax]
 
 # RL from the integrator's segments, with its ends at vcm
 
@@ -29,8 +36,7 @@ set rows [bench::table rl.txt 5]
 if {[llength $rows] != 1} {
     error "rl deck gave [llength $rows] points"
 }
-lassign [lindex $rows 0] frequency pre pim nre nim
-set rl [expr {2.0 / ($nre - $pre)}]
+set rl [model::loss_resistance [lindex $rows 0]]
 
 # Units and nodes in place, on the extracted sections
 #
@@ -69,72 +75,30 @@ dict for {drive sources} $drives {
 }
 bench::run_deck sections $text $control
 
-# Current that the holding sources put into each node, per 1 V differential
-# drive: a source's own current flows from the node into it
+# Currents that the holding sources put into each node, per drive
+set pairs [lmap integrator $integrators {node $integrator}]
+set into [dict create]
 dict for {drive sources} $drives {
     set rows [bench::table drive_$drive.txt [expr {1 + 2 * [llength $saves]}]]
     if {[llength $rows] != 1} {
         error "sections deck gave [llength $rows] points for drive $drive"
     }
-    set values [lrange [lindex $rows 0] 1 end]
-    foreach integrator $integrators {
-        set k [node $integrator]
-        foreach side {p n} {
-            set values [lassign $values re im]
-            set into($drive,$k,$side) [list [expr {-2.0 * $re}] [expr {-2.0 * $im}]]
-        }
-    }
-}
-
-# Differential transfer (i_p - i_n)/2 into pair k
-proc transfer {drive k} {
-    upvar into into
-    return [measure::cmul [measure::csub $into($drive,$k,p) $into($drive,$k,n)] {0.25 0.0}]
-}
-
-proc set_unit {integrator unit y} {
-    upvar params params
-    dict set params $integrator.$unit.gm [measure::cmag $y]
-    dict set params $integrator.$unit.phase_deg [expr {-[measure::cphase_deg $y]}]
+    dict set into $drive [model::held_currents [lindex $rows 0] $pairs]
 }
 
 set params [dict create f0_hz $f0]
 foreach section {1 2 3} {
     foreach line {i q} {
         set integrator s$section.$line
-        set k s$section$line
         set other s$section[expr {$line eq "i" ? "q" : "i"}]
-
-        # The units push -Y into the pair. I takes Q crossed, so its units
-        # give -Gc and Q's give +Gc; the two coupling units share it.
-        set y [transfer $other $k]
-        if {$line eq "q"} {
-            set y [measure::cmul $y {-1.0 0.0}]
-        }
-        set y [measure::cmul $y {0.5 0.0}]
-        set_unit $integrator gc1 $y
-        set_unit $integrator gc2 $y
-
         if {$section == 1} {
             set feeder m$line
         } else {
             set feeder s[expr {$section - 1}]$line
         }
-        set_unit $integrator gi [measure::cmul [transfer $feeder $k] {-1.0 0.0}]
-
-        # Node p sits at +0.5 V and n at -0.5 V
-        lassign $into($k,$k,p) pre pim
-        lassign $into($k,$k,n) nre nim
-        dict set params $integrator.cp [expr {$pim / $omega}]
-        dict set params $integrator.cn [expr {-$nim / $omega}]
-        set conductance [expr {($pre - $nre) / 4.0}]
-        set go [expr {($conductance - 1.0 / $rl) / 3.0}]
-        if {$go < 0} {
-            error "$integrator: node conductance [format %.4g $conductance] S is below 1/RL"
-        }
-        dict set params $integrator.rl $rl
-        foreach unit {gi gc1 gc2} {
-            dict set params $integrator.$unit.go $go
+        set values [model::integrator $into s$section$line $line $other $feeder $omega $rl]
+        dict for {name value} $values {
+            dict set params $integrator.$name $value
         }
     }
 }
@@ -145,6 +109,13 @@ set file [file join [bench::setting DIR] model_params.txt]
 model::write_params $file $params "model bench at [bench::setting CORNER], trim code $code"
 set response [model::run $file [file join [bench::setting DIR] model_out.txt] +f_hz=$f0]
 set model_irr [model::irr_min $response $f0 $f0]
+
+# Rounded to whole steps per period, the tones would move by up to 1.6 kHz
+# at 2.5 MHz, so they stay at the transistors' frequencies.
+set response [model::run $file [file join [bench::setting DIR] model_band.txt] \
+                  +f_start=$fmin +f_stop=$fmax +f_points=$points +f_exact]
+model::same_frequencies [dict get $response freqs] [dict get $transistors_response freqs] 1e-9
+set model_band [model::irr_apart $response $fmin $fmax]
 
 set gm {}
 set go {}
@@ -172,3 +143,8 @@ bench::figure node_c3_pf [expr {1e12 * 2 * [average [lrange $c 4 5]]}]
 bench::figure model_irr_2mhz_db $model_irr
 bench::figure transistors_irr_2mhz_db $transistors
 bench::figure irr_error_db [measure::abs_error_db $model_irr $transistors]
+bench::figure model_band_i_db [dict get $model_band i]
+bench::figure model_band_q_db [dict get $model_band q]
+bench::figure transistors_band_i_db [dict get $transistors_band i]
+bench::figure transistors_band_q_db [dict get $transistors_band q]
+bench::figure band_error_db [model::band_error_db $model_band $transistors_band]

@@ -1,5 +1,6 @@
 # model_codes: the first I node pair's load at every trim code, for the model's trim sweep
 source [file join [file dirname [info script]] common.tcl]
+source [file join $bench::root lib model.tcl]
 
 set f0 2e6
 set omega [expr {2 * acos(-1) * $f0}]
@@ -11,8 +12,6 @@ for {set code 0} {$code < 32} {incr code} {
 }
 bench::run_deck codes [bench::held_sections 0] $control
 
-# Node p sits at +0.5 V and n at -0.5 V; a source's current flows from the
-# node into it
 set handle [open [file join [bench::setting DIR] codes.txt] w]
 puts $handle "# code cp_f cn_f conductance_s, pair s1i at [bench::setting CORNER]"
 for {set code 0} {$code < 32} {incr code} {
@@ -21,12 +20,12 @@ for {set code 0} {$code < 32} {incr code} {
         close $handle
         error "codes deck gave [llength $rows] points for code $code"
     }
-    lassign [lindex $rows 0] frequency pre pim nre nim
-    set cp [expr {-2.0 * $pim / $omega}]
-    set cn [expr {2.0 * $nim / $omega}]
-    set conductance [expr {(-2.0 * $pre + 2.0 * $nre) / 4.0}]
-    puts $handle [format "%d %.9e %.9e %.9e" $code $cp $cn $conductance]
-    set node($code) [expr {($cp + $cn) / 2}]
+    set into [dict create s1i [model::held_currents [lindex $rows 0] s1i]]
+    set load [model::node_load $into s1i $omega]
+    dict with load {
+        puts $handle [format "%d %.9e %.9e %.9e" $code $cp $cn $conductance]
+        set node($code) [expr {($cp + $cn) / 2}]
+    }
 }
 close $handle
 

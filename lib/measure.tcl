@@ -208,6 +208,38 @@ proc measure::irr_min_db {freqs posI negI posQ negQ fmin fmax} {
     return $least
 }
 
+# Rows of f, re(hi), im(hi), re(hq), im(hq) with either sequence, as a
+# response: freqs and the posI, posQ, negI and negQ phasors
+proc measure::sequence_response {pos_rows neg_rows} {
+    set what "measure::sequence_response"
+    if {[llength $pos_rows] != [llength $neg_rows]} {
+        error "$what: [llength $pos_rows] points with the positive sequence,\
+                [llength $neg_rows] with the negative"
+    }
+    set response [dict create freqs {} posI {} posQ {} negI {} negQ {}]
+    set index 0
+    foreach pos $pos_rows neg $neg_rows {
+        foreach row [list $pos $neg] {
+            if {[llength $row] != 5} {
+                error "$what: row $index has [llength $row] values, expected 5"
+            }
+        }
+        lassign [numbers $pos "$what: positive row $index"] frequency pire piim pqre pqim
+        lassign [numbers $neg "$what: negative row $index"] frequency_neg nire niim nqre nqim
+        if {$frequency != $frequency_neg} {
+            error "$what: row $index is at $frequency Hz with the positive sequence,\
+                    $frequency_neg Hz with the negative"
+        }
+        dict lappend response freqs $frequency
+        dict lappend response posI [list $pire $piim]
+        dict lappend response posQ [list $pqre $pqim]
+        dict lappend response negI [list $nire $niim]
+        dict lappend response negQ [list $nqre $nqim]
+        incr index
+    }
+    return $response
+}
+
 # Passband edges
 
 # Edges are interpolated linearly in magnitude between the bracketing points.

@@ -137,3 +137,156 @@ proc model::rl_place {segments p n suffix} {
     }
     return $lines
 }
+
+# Admittance arithmetic
+#
+# In the admittance runs each output node is held at the common mode by a
+# 0 V source, and one pair at a time is driven with +0.5 V on its p node and
+# -0.5 V on its n node. A source's current flows from its node into it, so
+# the source puts the negative of that current into the node. Twice that is
+# the node's entry per volt on the node, and per volt of differential drive.
+
+# One drive's wrdata row (the frequency, then re and im of each pair's p and
+# n source in turn), as a dict pair -> side -> the current put in, {re im}
+proc model::held_currents {row pairs} {
+    set expected [expr {1 + 4 * [llength $pairs]}]
+    if {[llength $row] != $expected} {
+        error "model::held_currents: row has [llength $row] values, expected $expected for pairs $pairs"
+    }
+    set values [lrange $row 1 end]
+    set result [dict create]
+    foreach pair $pairs {
+        foreach side {p n} {
+            set values [lassign $values re im]
+            set re [measure::number $re "model::held_currents: $pair$side real part"]
+            set im [measure::number $im "model::held_currents: $pair$side imaginary part"]
+            dict set result $pair $side [list [expr {-2.0 * $re}] [expr {-2.0 * $im}]]
+        }
+    }
+    return $result
+}
+
+proc model::entry {into drive pair side} {
+    if {![dict exists $into $drive $pair $side]} {
+        error "model: no current of pair $pair ($side) under drive $drive"
+    }
+    return [dict get $into $drive $pair $side]
+}
+
+# Differential current (i_p - i_n)/2 that the held sources put into a pair
+# per volt of differential drive
+proc model::transfer {into drive pair} {
+    set p [model::entry $into $drive $pair p]
+    set n [model::entry $into $drive $pair n]
+    return [measure::cmul [measure::csub $p $n] {0.25 0.0}]
+}
+
+# A unit that pushes y into its pair: its Gm, and its phase lag at the
+# drive's frequency (a lead reads negative)
+proc model::unit {y} {
+    return [dict create gm [measure::cmag $y] phase_deg [expr {-[measure::cphase_deg $y]}]]
+}
+
+# A pair's own load: each node's capacitance to the held nodes, and the
+# conductance between the pair's nodes
+proc model::node_load {into pair omega} {
+    lassign [model::entry $into $pair $pair p] pre pim
+    lassign [model::entry $into $pair $pair n] nre nim
+    return [dict create cp [expr {$pim / $omega}] cn [expr {-$nim / $omega}] \
+                conductance [expr {($pre - $nre) / 4.0}]]
+}
+
+# Loss resistor from its two sources' currents at +0.5 and -0.5 V; the
+# row is the frequency, then re and im of the p and n source
+proc model::loss_resistance {row} {
+    if {[llength $row] != 5} {
+        error "model::loss_resistance: row has [llength $row] values, expected 5"
+    }
+    lassign [measure::numbers $row "model::loss_resistance: row"] frequency pre pim nre nim
+    if {$nre - $pre <= 0.0} {
+        error "model::loss_resistance: no conductance between the nodes ([expr {$nre - $pre}] A)"
+    }
+    return [expr {2.0 / ($nre - $pre)}]
+}
+
+# One integrator's parameters (gi.gm, gi.phase_deg, gi.go, the same for
+# gc1 and gc2, rl, cp, cn) from the currents of every drive. The integrator
+# sits on pair k of line i or q; other is the pair of the other line in its
+# section, and feeder the pair that drives its input.
+proc model::integrator {into k line other feeder omega rl} {
+    if {$line ni {i q}} {
+        error "model::integrator: line '$line' is neither i nor q"
+    }
+    set params [dict create rl $rl]
+
+    # The units push -Y into the pair. I takes Q crossed, so its units
+    # give -Gc and Q's give +Gc; the two coupling units share it.
+    set y [model::transfer $into $other $k]
+    if {$line eq "q"} {
+        set y [measure::cmul $y {-1.0 0.0}]
+    }
+    set y [measure::cmul $y {0.5 0.0}]
+    foreach unit {gc1 gc2} {
+        dict for {name value} [model::unit $y] {
+            dict set params $unit.$name $value
+        }
+    }
+    dict for {name value} [model::unit [measure::cmul [model::transfer $into $feeder $k] {-1.0 0.0}]] {
+        dict set params gi.$name $value
+    }
+
+    # The pair's conductance less RL, shared by its three units
+    set load [model::node_load $into $k $omega]
+    dict set params cp [dict get $load cp]
+    dict set params cn [dict get $load cn]
+    set conductance [dict get $load conductance]
+    set go [expr {($conductance - 1.0 / $rl) / 3.0}]
+    if {$go < 0} {
+        error "model::integrator: pair $k has [format %.4g $conductance] S, below 1/RL"
+    }
+    foreach unit {gi gc1 gc2} {
+        dict set params $unit.go $go
+    }
+    return $params
+}
+
+# Band comparison
+
+# Least IRR of the I output alone and of the Q output alone, as a dict i q
+proc model::irr_apart {response fmin fmax} {
+    dict with response {
+        # one output at a time: its phasors stand for both
+        set i [measure::irr_min_db $freqs $posI $negI $posI $negI $fmin $fmax]
+        set q [measure::irr_min_db $freqs $posQ $negQ $posQ $negQ $fmin $fmax]
+    }
+    return [dict create i $i q $q]
+}
+
+# Both sweeps at the same points, within a fraction tolerance of each
+proc model::same_frequencies {model transistors tolerance} {
+    set model [measure::numbers $model "model::same_frequencies: model"]
+    set transistors [measure::numbers $transistors "model::same_frequencies: transistors"]
+    if {[llength $model] != [llength $transistors]} {
+        error "model::same_frequencies: the model has [llength $model] points, the transistors [llength $transistors]"
+    }
+    foreach a $model b $transistors {
+        if {abs($a - $b) > $tolerance * abs($b)} {
+            error "model::same_frequencies: the model's $a Hz is not the transistors' $b Hz"
+        }
+    }
+}
+
+# Larger of the I and Q differences, from two dicts i q of least IRR in dB
+proc model::band_error_db {model transistors} {
+    set worst 0.0
+    foreach line {i q} {
+        foreach what {model transistors} {
+            if {![dict exists [set $what] $line]} {
+                error "model::band_error_db: the $what have no $line figure"
+            }
+        }
+        set error [measure::abs_error_db [dict get $model $line] [dict get $transistors $line]]
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
+}

@@ -228,35 +228,40 @@ module invif_tb;
 
   // One frequency
 
-  task automatic measure(input int steps_per_period, input int settle_periods, input int sections,
+  // The phasors are a least-squares fit of a cos + b sin to each output over
+  // the window. A linear section driven by a sampled tone settles to a
+  // sampled tone of the same frequency, so the fit is exact over any window,
+  // whole periods or not, and over whole periods it is the plain correlation.
+  task automatic measure(input real steps_per_period, input int settle_periods, input int sections,
                          input bit swap, output phasor_t pos_i, output phasor_t pos_q,
                          output phasor_t neg_i, output phasor_t neg_q);
-    longint settle_steps = longint'(settle_periods) * steps_per_period;
-    longint total_steps = settle_steps + MEASURE_PERIODS * steps_per_period;
+    longint settle_steps = longint'($ceil(settle_periods * steps_per_period));
+    longint total_steps = settle_steps + longint'($ceil(MEASURE_PERIODS * steps_per_period));
     real w = 2.0 * PI / (steps_per_period * STEP);
-    real scale = 2.0 / (MEASURE_PERIODS * steps_per_period);
-    real cosine [] = new[steps_per_period];
-    real sine [] = new[steps_per_period];
-    real reference_cosine [] = new[steps_per_period];
-    real reference_sine [] = new[steps_per_period];
-    int k;
+    real angle_step = 2.0 * PI / steps_per_period;
+    real cycles;
+    real cosine;
+    real sine;
+    real reference_cosine;
+    real reference_sine;
+    real shift_cosine;
+    real shift_sine;
+    real sum_cc = 0.0;
+    real sum_ss = 0.0;
+    real sum_cs = 0.0;
+    real sum_c [4] = '{0.0, 0.0, 0.0, 0.0};
+    real sum_s [4] = '{0.0, 0.0, 0.0, 0.0};
+    real out [4];
+    real normal;
+    phasor_t fitted [4];
     pair_t out_pos;
     pair_t out_neg;
 
     // Every section holds its input over a step, which delays the response
     // by half a step. We move the reference by the same amount, so the
     // phasors stay relative to the continuous cos(wt).
-    foreach (cosine[n]) begin
-      cosine[n] = $cos(2.0 * PI * n / steps_per_period);
-      sine[n] = $sin(2.0 * PI * n / steps_per_period);
-      reference_cosine[n] = $cos(2.0 * PI * (n - 0.5 * sections) / steps_per_period);
-      reference_sine[n] = $sin(2.0 * PI * (n - 0.5 * sections) / steps_per_period);
-    end
-
-    pos_i = '{0.0, 0.0};
-    pos_q = '{0.0, 0.0};
-    neg_i = '{0.0, 0.0};
-    neg_q = '{0.0, 0.0};
+    shift_cosine = $cos(0.5 * sections * angle_step);
+    shift_sine = $sin(0.5 * sections * angle_step);
 
     // inputs change and outputs are read on the falling edge, away from the update
     reset = 1'b1;
@@ -264,26 +269,41 @@ module invif_tb;
     reset = 1'b0;
 
     for (longint n = 0; n < total_steps; n++) begin
-      k = int'(n % longint'(steps_per_period));
-      x_pos = tone(cosine[k], sine[k], 1.0, 1'b0, swap);
-      dx_pos = tone(-sine[k], cosine[k], w, 1'b0, swap);
-      x_neg = tone(cosine[k], sine[k], 1.0, 1'b1, swap);
-      dx_neg = tone(-sine[k], cosine[k], w, 1'b1, swap);
+      cycles = n / steps_per_period;
+      cosine = $cos(2.0 * PI * (cycles - $floor(cycles)));
+      sine = $sin(2.0 * PI * (cycles - $floor(cycles)));
+      x_pos = tone(cosine, sine, 1.0, 1'b0, swap);
+      dx_pos = tone(-sine, cosine, w, 1'b0, swap);
+      x_neg = tone(cosine, sine, 1.0, 1'b1, swap);
+      dx_neg = tone(-sine, cosine, w, 1'b1, swap);
 
       if (n >= settle_steps) begin
+        reference_cosine = cosine * shift_cosine + sine * shift_sine;
+        reference_sine = sine * shift_cosine - cosine * shift_sine;
         out_pos = y_pos[sections - 1];
         out_neg = y_neg[sections - 1];
-        pos_i.re += scale * out_pos.i * reference_cosine[k];
-        pos_i.im -= scale * out_pos.i * reference_sine[k];
-        pos_q.re += scale * out_pos.q * reference_cosine[k];
-        pos_q.im -= scale * out_pos.q * reference_sine[k];
-        neg_i.re += scale * out_neg.i * reference_cosine[k];
-        neg_i.im -= scale * out_neg.i * reference_sine[k];
-        neg_q.re += scale * out_neg.q * reference_cosine[k];
-        neg_q.im -= scale * out_neg.q * reference_sine[k];
+        out = '{out_pos.i, out_pos.q, out_neg.i, out_neg.q};
+        sum_cc += reference_cosine * reference_cosine;
+        sum_ss += reference_sine * reference_sine;
+        sum_cs += reference_cosine * reference_sine;
+        foreach (out[k]) begin
+          sum_c[k] += out[k] * reference_cosine;
+          sum_s[k] += out[k] * reference_sine;
+        end
       end
       @(negedge clk);
     end
+
+    // a cos + b sin is the phasor a - jb
+    normal = sum_cc * sum_ss - sum_cs * sum_cs;
+    foreach (fitted[k]) begin
+      fitted[k].re = (sum_ss * sum_c[k] - sum_cs * sum_s[k]) / normal;
+      fitted[k].im = -(sum_cc * sum_s[k] - sum_cs * sum_c[k]) / normal;
+    end
+    pos_i = fitted[0];
+    pos_q = fitted[1];
+    neg_i = fitted[2];
+    neg_q = fitted[3];
   endtask
 
   // Run
@@ -295,6 +315,7 @@ module invif_tb;
     int points;
     int settle_override;
     bit swap;
+    bit exact;
     real f_start;
     real f_stop;
     real slowest_rate;
@@ -305,6 +326,10 @@ module invif_tb;
     if (!$value$plusargs("out=%s", out_file)) $fatal(1, "invif_tb: +out=FILE is required");
     sections = count_plusarg("sections", 3, 1, 3);
     swap = $test$plusargs("swap_iq");
+
+    // +f_exact keeps each tone at the asked frequency; without it the tone
+    // moves to the nearest whole number of steps per period
+    exact = $test$plusargs("f_exact");
 
     // +settle_periods=K replaces the computed settling count (for tests)
     settle_override = count_plusarg("settle_periods", -1, 0, 1000000);
@@ -352,7 +377,7 @@ module invif_tb;
       real f_asked;
       real f_used;
       real periods;
-      int steps_per_period;
+      real steps_per_period;
       int settle_periods;
       phasor_t pos_i;
       phasor_t pos_q;
@@ -364,7 +389,7 @@ module invif_tb;
       if (!(f_asked > 0.0) || periods < MIN_STEPS_PER_PERIOD || periods > MAX_STEPS_PER_PERIOD)
         $fatal(1, "invif_tb: tone %g Hz is outside %g to %g Hz", f_asked,
                1.0 / (MAX_STEPS_PER_PERIOD * STEP), 1.0 / (MIN_STEPS_PER_PERIOD * STEP));
-      steps_per_period = int'(periods);
+      steps_per_period = exact ? periods : real'(int'(periods));
       f_used = 1.0 / (steps_per_period * STEP);
 
       if (settle_override >= 0) settle_periods = settle_override;

@@ -132,6 +132,29 @@ test irr-2.6 {lists of different lengths} -body {
     measure::irr_min_db $irr_freqs $pos_i $neg_i [lrange $pos_q 0 3] $neg_q 1.5e6 2.5e6
 } -returnCodes error -match glob -result {*posQ has 4 points, expected 5}
 
+# Both sequences' rows as one response
+
+test sequence-1.1 {rows of either sequence land in their phasors} -body {
+    set response [measure::sequence_response {{1.5e6 1 2 3 4} {2e6 5 6 7 8}} {{1.5e6 -1 -2 -3 -4} {2e6 -5 -6 -7 -8}}]
+    lmap name {freqs posI posQ negI negQ} {dict get $response $name}
+} -result {{1500000.0 2000000.0} {{1.0 2.0} {5.0 6.0}} {{3.0 4.0} {7.0 8.0}} {{-1.0 -2.0} {-5.0 -6.0}} {{-3.0 -4.0} {-7.0 -8.0}}}
+
+test sequence-1.2 {a sequence with a point more fails} -body {
+    measure::sequence_response {{1.5e6 1 2 3 4} {2e6 5 6 7 8}} {{1.5e6 -1 -2 -3 -4}}
+} -returnCodes error -match glob -result {*2 points with the positive sequence, 1 with the negative}
+
+test sequence-1.3 {rows at different frequencies fail} -body {
+    measure::sequence_response {{1.5e6 1 2 3 4}} {{1.6e6 -1 -2 -3 -4}}
+} -returnCodes error -match glob -result {*row 0 is at 1500000.0 Hz with the positive sequence, 1600000.0 Hz with the negative}
+
+test sequence-1.4 {a short row fails} -body {
+    measure::sequence_response {{1.5e6 1 2 3 4}} {{1.5e6 -1 -2 -3}}
+} -returnCodes error -match glob -result {*row 0 has 4 values, expected 5}
+
+test sequence-1.5 {a garbled value fails} -body {
+    measure::sequence_response {{1.5e6 1 2 x 4}} {{1.5e6 -1 -2 -3 -4}}
+} -returnCodes error -match glob -result {*positive row 0*not a number*}
+
 # Passband edges
 
 # Three first-order complex sections centred at fc with pole spread fp

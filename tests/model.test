@@ -184,6 +184,25 @@ test model-1.2 {the tone moves to a whole number of steps, under a header} -body
     list $header [expr {abs($f - 1.0 / ($steps * 0.5e-9)) < 1e-3}]
 } -result {{# f_hz pos_i_re pos_i_im pos_q_re pos_q_im neg_i_re neg_i_im neg_q_re neg_q_im} 1}
 
+test model-1.3 {with +f_exact the tone stays at the asked frequency, between whole steps} -body {
+    set parameters [read_case model_mismatch.txt]
+    set row [lindex [response model_mismatch.txt +sections=3 +f_hz=2.36e6 +f_exact] 0]
+    list [expr {[lindex $row 0] / 2.36e6 - 1.0}] \
+        {*}[phasor_errors [lrange $row 1 4] [closed_form $parameters 3 2.36e6]]
+} -match near -result {{0 0 0 0 0 0 0 0 0} 1e-3}
+
+test model-1.4 {a sweep with +f_exact holds its asked points} -body {
+    set rows [response model_nominal.txt +sections=1 +f_start=1.5e6 +f_stop=2.5e6 +f_points=101 +f_exact]
+    set worst 0.0
+    set index 0
+    foreach row $rows {
+        set asked [expr {1.5e6 + 1e4 * $index}]
+        set worst [expr {max($worst, abs([lindex $row 0] / $asked - 1.0))}]
+        incr index
+    }
+    list [llength $rows] $worst
+} -match near -result {{101 0} 1e-9}
+
 # One section, no mismatch and no excess phase
 
 proc nominal_sweep {} {

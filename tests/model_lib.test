@@ -77,5 +77,183 @@ test model_lib-3.3 {a netlist with no loss resistor fails} -body {
     model::rl_segments [file join $root netlist complex_section.spice]
 } -returnCodes error -match glob -result {*no XRL resistor*}
 
+# Admittance arithmetic on tests/cases/model_admittance.cir
+
+set pi [expr {acos(-1.0)}]
+set omega [expr {2.0 * $pi * 2e6}]
+
+# ngspice runs the deck once in the scratch folder; a missing ngspice or a
+# failed run is an error in every test that reads it
+proc admittance_run {} {
+    global admittance scratch cases
+    if {[info exists admittance]} {
+        return $admittance
+    }
+    set folder [file join $scratch admittance]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b [file join $cases model_admittance.cir] -o run.log 2>@1} result]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on model_admittance.cir: $result"
+    }
+    set pairs {s1i s1q}
+    set into [dict create]
+    foreach drive {mi mq s1i s1q} {
+        set rows [measure::read_table [file join $folder drive_$drive.txt] 9]
+        dict set into $drive [model::held_currents [lindex $rows 0] $pairs]
+    }
+    set rows [measure::read_table [file join $folder rl.txt] 5]
+    set admittance [dict create into $into rl [model::loss_resistance [lindex $rows 0]]]
+    return $admittance
+}
+
+# A unit of G and jwC planted with a lag (sign -1) or a lead (+1)
+proc planted {g c sign} {
+    global omega pi
+    set b [expr {$omega * $c}]
+    dict create gm [expr {hypot($g, $b)}] phase_deg [expr {-$sign * atan2($b, $g) * 180.0 / $pi}]
+}
+
+# Relative errors of gm, cp, cn, rl and go, and errors of the phases in degrees
+proc integrator_errors {got expected} {
+    set errors {}
+    foreach name [lsort [dict keys $expected]] {
+        set want [dict get $expected $name]
+        if {[string match *phase_deg $name]} {
+            lappend errors [expr {[dict get $got $name] - $want}]
+        } else {
+            lappend errors [expr {[dict get $got $name] / $want - 1.0}]
+        }
+    }
+    return $errors
+}
+
+proc expected_integrator {gi gc cp cn go} {
+    set result [dict create cp $cp cn $cn rl 20e3]
+    foreach {unit values} [list gi $gi gc1 $gc gc2 $gc] {
+        dict for {name value} $values {
+            dict set result $unit.$name $value
+        }
+        dict set result $unit.go $go
+    }
+    return $result
+}
+
+test model_lib-4.1 {the loss resistor of two 10 kohm segments reads 20 kohm} -body {
+    dict get [admittance_run] rl
+} -match near -result {20e3 1e-3}
+
+test model_lib-4.2 {I integrator: planted Gm, lag, node capacitance and conductance} -body {
+    set run [admittance_run]
+    set got [model::integrator [dict get $run into] s1i i s1q mi $omega [dict get $run rl]]
+    set expected [expected_integrator [planted 50e-6 80e-15 -1] [planted 30e-6 60e-15 -1] \
+                      12e-12 14e-12 [expr {1.0 / (6.0 * 500e3)}]]
+    integrator_errors $got $expected
+} -match near -result {{0 0 0 0 0 0 0 0 0 0 0 0} 1e-6}
+
+test model_lib-4.3 {an integrator gets every name the testbench reads for it} -body {
+    set run [admittance_run]
+    set got [model::integrator [dict get $run into] s1i i s1q mi $omega [dict get $run rl]]
+    set names [lmap name [model::names] {
+        if {![string match s1.i.* $name]} continue
+        string range $name 5 end
+    }]
+    expr {[lsort [dict keys $got]] eq [lsort $names] && [llength $names] == 12}
+} -result 1
+
+test model_lib-4.4 {Q integrator: planted Gm, lead, node capacitance and conductance} -body {
+    set run [admittance_run]
+    set got [model::integrator [dict get $run into] s1q q s1i mq $omega [dict get $run rl]]
+    set expected [expected_integrator [planted 40e-6 40e-15 1] [planted 35e-6 30e-15 1] \
+                      8e-12 9e-12 [expr {1.0 / (6.0 * 300e3)}]]
+    integrator_errors $got $expected
+} -match near -result {{0 0 0 0 0 0 0 0 0 0 0 0} 1e-6}
+
+test model_lib-4.5 {the planted phases read as a lag and a lead of about a degree} -body {
+    set run [admittance_run]
+    set i [model::integrator [dict get $run into] s1i i s1q mi $omega [dict get $run rl]]
+    set q [model::integrator [dict get $run into] s1q q s1i mq $omega [dict get $run rl]]
+    list [dict get $i gi.phase_deg] [dict get $i gc1.phase_deg] [dict get $q gi.phase_deg] [dict get $q gc1.phase_deg]
+} -match near -result {{1.1519 1.4397 -0.7200 -0.6171} 1e-4}
+
+test model_lib-4.6 {an RL below the pair's own resistance leaves a negative go} -body {
+    set run [admittance_run]
+    model::integrator [dict get $run into] s1i i s1q mi $omega 10e3
+} -returnCodes error -match glob -result {*pair s1i has 5.1e-05 S, below 1/RL}
+
+test model_lib-4.7 {a feeder with no run fails} -body {
+    set run [admittance_run]
+    model::integrator [dict get $run into] s1i i s1q s0i $omega [dict get $run rl]
+} -returnCodes error -result {model: no current of pair s1i (p) under drive s0i}
+
+test model_lib-4.8 {a line that is neither i nor q fails} -body {
+    set run [admittance_run]
+    model::integrator [dict get $run into] s1i x s1q mi $omega [dict get $run rl]
+} -returnCodes error -match glob -result {*line 'x' is neither i nor q}
+
+test model_lib-4.9 {a row short of a pair fails} -body {
+    model::held_currents {2e6 1 0 -1 0} {s1i s1q}
+} -returnCodes error -match glob -result {*row has 5 values, expected 9*}
+
+test model_lib-4.10 {a garbled current fails} -body {
+    model::held_currents {2e6 1 0 -1 abc} {s1i}
+} -returnCodes error -match glob -result {*s1in imaginary part is not a number*}
+
+test model_lib-4.11 {currents that show no resistance fail} -body {
+    model::loss_resistance {2e6 1e-4 0 -1e-4 0}
+} -returnCodes error -match glob -result {*no conductance between the nodes*}
+
+test model_lib-4.12 {the current put in is twice the negative of the source's} -body {
+    model::held_currents {2e6 1e-6 2e-6 -3e-6 4e-6} {s1i}
+} -result {s1i {p {-2e-6 -4e-6} n {6e-6 -8e-6}}}
+
+# Band comparison
+
+test model_lib-5.1 {I and Q apart, each at its own least point} -body {
+    set response [dict create freqs {1.5e6 2e6 2.5e6} \
+                      posI {{1 0} {1 0} {1 0}} negI {{0.01 0} {0.1 0} {0.01 0}} \
+                      posQ {{0 1} {0 1} {0 1}} negQ {{0.001 0} {0.001 0} {0.0316227766 0}}]
+    set apart [model::irr_apart $response 1.5e6 2.5e6]
+    list [dict get $apart i] [dict get $apart q]
+} -match near -result {{20.0 30.0} 1e-6}
+
+test model_lib-5.2 {the band's limits leave points out} -body {
+    set response [dict create freqs {1.5e6 2e6 2.5e6} \
+                      posI {{1 0} {1 0} {1 0}} negI {{0.01 0} {0.1 0} {0.01 0}} \
+                      posQ {{0 1} {0 1} {0 1}} negQ {{0.001 0} {0.001 0} {0.0316227766 0}}]
+    set apart [model::irr_apart $response 1.5e6 1.6e6]
+    list [dict get $apart i] [dict get $apart q]
+} -match near -result {{40.0 60.0} 1e-6}
+
+test model_lib-5.3 {the larger error is I's} -body {
+    model::band_error_db {i 30.5 q 31.0} {i 30.0 q 31.1}
+} -match near -result {0.5 1e-9}
+
+test model_lib-5.4 {the larger error is Q's} -body {
+    model::band_error_db {i 30.0 q 31.0} {i 30.1 q 31.4}
+} -match near -result {0.4 1e-9}
+
+test model_lib-5.5 {I and Q traded between model and transistors} -body {
+    model::band_error_db {i 32.3 q 29.4} {i 29.5 q 32.3}
+} -match near -result {2.9 1e-9}
+
+test model_lib-5.6 {a missing figure fails} -body {
+    model::band_error_db {i 30.0} {i 30.1 q 31.4}
+} -returnCodes error -result {model::band_error_db: the model have no q figure}
+
+test model_lib-5.7 {sweeps at other points fail} -body {
+    model::same_frequencies {1.5e6 2.0e6 2.5e6} {1.5e6 2.001e6 2.5e6} 1e-9
+} -returnCodes error -match glob -result {*the model's 2000000.0 Hz is not the transistors' 2001000.0 Hz}
+
+test model_lib-5.8 {sweeps of unequal length fail} -body {
+    model::same_frequencies {1.5e6 2.0e6} {1.5e6 2.0e6 2.5e6} 1e-9
+} -returnCodes error -match glob -result {*the model has 2 points, the transistors 3}
+
+test model_lib-5.9 {sweeps at the same points pass} -body {
+    model::same_frequencies {1.5e6 2.0e6 2.5e6} {1.5e6 2.0e6 2.5e6} 1e-9
+} -result {}
+
 file delete -force $scratch
 cleanupTests
