@@ -179,6 +179,37 @@ not what ``signoff sim`` runs. Every make target that simulates the
 section (test, typ, headroom, crossings) now depends on ``layout``, and by
 hand we rebuild with ``make netlists layout`` before a bench.
 
+Common mode at the fast, hot crossing
+   At ff, 1.98 V, 85 C with high resistors and capacitors, section 1's
+   outputs sat 50.8 mV above vcm and sections 2 and 3 48.7 mV above, so the
+   start-up judgement failed (90 us). The 2.1 mV between the sections is
+   the mixer's 1.0 V input common mode, 39 mV below vcm: section 1's input
+   units then have 70 mV less on their tails (0.23 against 0.30 V), carry
+   1.4 % less current, and the cmfb must cut MC a little further. The
+   48.7 mV that every section shares is the cmfb's limited accuracy seen
+   before. MF and MC take the tail current between them, MC carries about
+   a fifth, and the cmfb sets MC at three times its own tail current when
+   the error is zero. At this crossing MF took 41 % of the tail against 39
+   % at tt, so MC had to fall to 61 % of its zero-error value, which the
+   differential-difference pairs only give with about 50 mV of error
+   (operating point of the schematic, ``signoff sim --schematic``).
+
+   The error follows the process and the supply: at RR 90 um it read
+   -17 mV at ss_cold_low, +21 mV at tt and +51 mV at ff_hot_high, and +9
+   against +30 mV at tt between 1.62 and 1.98 V. MF at L = 0.5 um sees a
+   source-drain voltage that grows with the supply, while its diode
+   replica does not. A longer RR gives MF a larger share and moved every
+   corner up (RR 96 um: +70 mV at ff_hot_high); MPR at L = 0.75 um moved
+   every corner down by about 12 mV and left the spread as it was. RR now
+   is 84 um, which centres the spread: -32 mV at ss_cold_low and +33 mV
+   at ff_hot_high, within 40 mV at the five corners and the five
+   crossings (startup bench on the extracted section, run of 2026-12-22
+   before the array was redrawn). It cost IM3 margin at ss_cold (-41.4
+   against -42.1 dBc), where the outputs now sit 26 mV low, and gave it
+   back at ss_hot_low (-45.3 against -42.7 dBc). The start-up bench prints
+   the largest error as cm_error_mv, and the row output_cm holds it at 40
+   mV at every corner.
+
 Headroom at ss_hot_low
 ----------------------
 
@@ -395,6 +426,28 @@ with the 1 pF output load, close to the 1.5 pF plus load that the plan
 counted. The trim picked code 2 at ss_hot, 3 at ss_cold, 11 at tt and 25
 at ff_cold, with a reach of 5.7 % at ss_hot and 10.3 % at ff_cold. The
 drawn array changed that (see Layout).
+
+Trim rule
+   The specification picks the code whose I-path phase at 2 MHz is
+   nearest zero, which is defined for every part. ``trim/trim.tcl``
+   failed where no code crossed zero, the fc bench then took the end
+   nearest 2 MHz, and the datasheet said the procedure fails: three rules
+   for one pick. ``trim::choose`` now returns the nearest code in every
+   case, with a flag that says whether the sweep crossed zero. Because a
+   sweep of three sections spans more than a turn, it tries the unwrapped
+   sweep as measured and one turn either way, and keeps the turn that
+   crosses zero, or else the one nearest zero. The fc bench prints the
+   flag (trim_crossed) and its phase, and a part that no code centres
+   reads a negative fc_reach.
+
+Output load
+   The outputs are the last integrator's nodes, so a load there is
+   trimmed out with the array and eats trim reach. With the array of the
+   time, ss_hot kept 9.6 % of reach at 1 pF, 6.5 % at 2 pF and 3.7 % at
+   3 pF (fc bench at ss_hot, ``--at cload=1p,2p,3p``). The datasheet
+   allows 2 pF per output, and the rows fc_reach_2pf, irr_2pf and
+   passband_gain_2pf hold that load at every corner through the benches'
+   ``cload`` parameter. The 1 pF rows are unchanged.
 
 Model
 -----
