@@ -3,7 +3,7 @@
 # from the working folder and the drawing would land on top of it.
 
 LAYOUT_DIR := build/layout
-LAYOUT_SCRIPTS := $(filter-out layout/extract.tcl layout/fingers.tcl,$(wildcard layout/*.tcl))
+LAYOUT_SCRIPTS := $(filter-out layout/extract.tcl layout/fingers.tcl layout/coupling.tcl,$(wildcard layout/*.tcl))
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout_saved_goal := $(.DEFAULT_GOAL)
