@@ -305,6 +305,30 @@ MIM top plate coverage
    gives 5.2 fF per unit and 26 to 40 fF from I to Q (106 and 119 fF at
    the default).
 
+Array without I/Q coupling
+   Every row of the first array held I and Q of the same sign (ioutp
+   with qoutp, or ioutn with qoutn) over shared bank tracks, so the
+   bottom-plate tracks of banks that are switched off coupled I+ to Q+ and
+   I- to Q-. ``layout/coupling.tcl`` reads the extraction, grounds the
+   bank nets of the bits that are on, eliminates the floating ones from
+   the capacitance matrix, and prints (C(I+,Q+) + C(I-,Q-) - C(I+,Q-) -
+   C(I-,Q+))/2 at the outputs. The first array read 245, 205, 100 and 21
+   fF at codes 0, 3, 12 and 31. Rows now hold one path's p and n, and each
+   Q row repeats an I row letter for letter or with p and n swapped, so
+   the two paths have equal track lengths and equal neighbours. The bank
+   tracks are indexed by parity, the metal4 buses alternate between rows
+   so that I-to-Q pairs of either sign balance, and metal5 vss shields
+   separate the I and Q trunks and the bank merge lines. The new array
+   reads 4.99, 4.95, 3.49 and 2.83 fF. All four nodes have the same
+   second moments about the centre (14.52 and 20.49 pitch^2 in x and y),
+   where the p nodes had 24.3 against 16.5 and 15.6 for the n nodes.
+   A first map with separate I and Q arrangements read 1 to 2 fF but left
+   the Q nodes 70 to 90 fF heavier than I at codes 0 to 7, because the Q
+   bank tracks were longer. A Q-over-I excess of 17 to 40 fF remains (0.1
+   to 0.4 %). The p and n bank nets now share rows and tracks, which adds
+   off-state capacitance at code 0, and trim reach at ss_hot fell from 9.6
+   to 8.0 %, more than the one point expected.
+
 RL in segments
    RL is drawn as four straight segments in the cmfb tile. Each segment
    brings its own contact heads, so four segments of 22.5 um read 21.84
@@ -497,9 +521,10 @@ I and Q coupled in the array
    sample 9 from 28.60 to 29.82 dB (irr bench at ss_hot through
    ``signoff sim``). With I's and Q's coupling phases set to their mean,
    the model gains 1.3 dB at ss_hot, 1.0 dB at ss_cold and 0.5 dB at tt.
-   The fix belongs to the next layout pass: rows that pair a node with its
+   The fix was for the next layout pass: rows that pair a node with its
    own complement, or the bank tracks shielded from the plates above
-   them. The drawn section is unchanged in this issue.
+   them. The array was redrawn that way afterwards (see Array without
+   I/Q coupling and Stretch IRR row).
 
 Stretch row under mismatch
    Without mismatch the transistors read 29.50 dB at ss_hot, below the
@@ -511,8 +536,8 @@ Stretch row under mismatch
    offset others (``doc/model_sweep.rst``). The model on that sample's own
    parameters reads 28.57 dB against 28.60 dB on the transistors, because
    the bench's deck draws the same mismatch as the irr bench's. We did not
-   resize the units, since the gain would be a fraction of a dB and the
-   array coupling above is worth more.
+   resize the units then, since the array coupling above was worth more
+   (see Stretch IRR row for what followed).
 
 Fault that moves the model
    A degeneration resistor drawn at the wrong length in both views passes
@@ -545,3 +570,66 @@ Spreads taken about zero
    The least of 100 draws at ss_hot (28.5 dB) then sits beside the
    transistors' worst sample (28.6 dB).
 
+
+Stretch IRR row
+---------------
+
+Three first-order sections whose poles are about 0.98 MHz wide give 31.2
+dB at the lower band edge with I and Q identical and nothing coupling
+them. That is the architecture's ceiling, and the stretch row leaves 1.2
+dB of it for trim error, mismatch and coupling. The steps below were
+worked on side by side, so each was measured against the design it
+started from (irr bench through ``signoff sim`` on ten fixed-seed
+samples, extracted section), and the last line has them all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - ss_hot, no mismatch (dB)
+     - ss_hot, worst of ten (dB)
+     - Other corners, worst of ten (dB)
+   * - First drawn section
+     - 29.50
+     - 28.60
+     -
+   * - Junction areas on their own nets
+     - 29.52
+     - 28.62
+     -
+   * - The same with RR at 84 um (output common mode)
+     - 29.57
+     - 28.70
+     - tt 29.66, ss_cold 29.16, ff_cold 30.25
+   * - First drawn section with the array redrawn
+     - 30.33
+     - 29.97
+     -
+   * - RR at 84 um with the resistors at four times the area
+     - 28.97
+     - 29.04
+     - tt 30.05, ss_cold 29.17, ff_cold 30.71
+   * - All of them
+     - 30.41
+     - 30.20
+     - tt 30.67, ss_cold 30.20, ff_cold 30.80
+
+The array carried the most, as the model had said. The resistors came
+next. The kit's res_high_po mismatch goes as one over the square root of
+its area, and the Gm spread of an input unit (0.22 %) and of a coupling
+pair (0.15 %) matched what two 1.41 by 28.7 um resistors give, so R1 and
+R2 are now 2.85 by 59.2 um, the same 6.9 kohm. On the schematic alone
+that lifted the worst of ten samples at ss_hot from 29.76 to 29.98 dB. On
+the old array with the new resistors, the worst samples rose by 0.34 dB
+at ss_hot, 0.39 at tt and 0.47 at ff_cold, but ss_cold hardly moved
+(29.16 against 29.17), because its worst sample is held back by the code
+it trims to, not by mismatch. The resistors widened the unit tile from
+41.6 to 44.5 um and cost 0.6 uVrms of noise at ss_hot and half a point of
+trim reach, and no binding row lost its margin (tone, im3, noise, fc and
+cmfb benches before and after).
+
+Where the trim lands now sets most of what is left. One code step at
+ss_hot moves the least IRR by about 0.6 dB: before the array was redrawn
+ss_hot trimmed to code 3 at -3.7 degrees and read 29.57 dB, and with the
+new resistors alone to code 2 at +4.4 degrees and read 28.97 dB. A finer
+step would cost trim reach that the 2 pF load needs.

@@ -205,11 +205,11 @@ Review of the model
        fault that moves the centre out of the trim range would only crash
        the row.
      - serious
-     - The fc bench measures codes 0 and 31 first and, where the search
-       finds no crossing, takes the end nearest 2 MHz, as a tester would.
+     - The fc bench measures codes 0 and 31 first. Where no code crosses
+       zero, the trim now leaves the code nearest zero (finding 26).
      - The planted fault ``tests/faults/rdeg_length.patch`` (degeneration
-       resistors 24 um long in both views) reads -6.9 % on fc_reach at
-       ff_cold.
+       resistors 49.7 um long for 59.2 in both views) reads -7.12 % on
+       fc_reach at ff_cold.
    * - 17
      - The lone unit's excess phase is mostly its gate-drain feedthrough,
        which the other integrator's coupling units cancel in a section. A
@@ -227,9 +227,133 @@ Review of the model
        (224 and 218 fF, against 42 and 16 fF of the other sign). It costs
        IRR at low codes, 1.3 dB at ss_hot by the model.
      - serious risk
-     - None in this issue. The fix belongs to the next layout pass (rows
-       that pair a node with its complement, or shielded tracks), and
-       ``design_notes.rst`` gives the measurements.
+     - None at first, with the measurements in ``design_notes.rst``. The
+       array was redrawn under finding 19.
      - Rows irr and irr_mismatch on the extracted section (met, least
        28.6 dB), and the stretch row, printed as missed.
 
+Review of the drawn section, the model and the datasheet
+---------------------------------------------------------
+
+The landed section, model and datasheet were read again, by layout and
+extraction, by model, and by benches and datasheet, and run from a clean
+clone. Findings 23, 24 and 27 concern the whole drawn macro and stay open
+until it is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - Every row of the array holds I and Q of the same sign over shared
+       bank tracks. With the banks off, the uncancelled I-to-Q coupling
+       at the outputs is 245, 205, 100 and 21 fF at codes 0, 3, 12 and 31.
+     - serious
+     - Rows hold one path's p and n, the bank tracks are indexed by
+       parity, the metal4 buses alternate so that I-to-Q pairs of either
+       sign balance, and vss shields separate the I and Q trunks and the
+       bank merge lines. The coupling reads 4.99, 4.95, 3.49 and 2.83 fF.
+       Trim reach at ss_hot fell from 9.6 to 8.0 %.
+     - Row array_coupling (``signoff/complex_section.toml``, bench
+       coupling: ``layout/coupling.tcl`` on the extraction, at most
+       25 fF at the four codes), ``tests/coupling.test``, rows irr,
+       irr_mismatch and irr_stretch.
+   * - 20
+     - Each row held one sign, so the p nodes' second moment about the
+       centre was 24.3 pitch^2 against 16.5 and 15.6 for the n nodes.
+     - minor
+     - The new map gives all four nodes the same second moments (14.52
+       and 20.49 pitch^2 in x and y) and first moments within 0.09 pitch.
+     - The moments printed by the coupling bench.
+   * - 21
+     - The merged extraction wrote one finger's junctions times M, which
+       moved area between nets (182 to 223 um2 on the output nodes
+       against 214) and dropped 69.6 um2.
+     - serious as a claim
+     - Extraction with ``merge none``. ``layout/fingers.tcl`` sums each
+       finger's area and perimeter onto the net it touches and checks the
+       per-net totals of its output against its input.
+     - ``tests/fingers.test`` (a fixture with unequal and turned-round
+       fingers, and the planted patch
+       ``tests/faults/fingers_turned_round.patch``), and the comparison
+       with signoff's per-finger extraction in ``design_notes.rst``.
+   * - 22
+     - The model row compares IRR at 2 MHz on the lesser of I and Q, where
+       the phases were fitted, so a model with every lag turned into a
+       lead still read 0.099 dB.
+     - serious
+     - The model bench also compares the least IRR from 1.5 to 2.5 MHz of
+       I and Q apart. The admittance arithmetic lives in
+       ``lib/model.tcl``.
+     - Row model_band (at most 0.3 dB at tt and ss_hot),
+       ``tests/model_lib.test`` on a linear deck of known answer, and the
+       planted fault ``tests/faults/model_lead.patch``, which reads 1.31
+       and 2.84 dB.
+   * - 23
+     - The model has no place for admittances between sections: 100 fF
+       planted between section 1's Q and section 2's I move model and
+       transistors apart.
+     - serious once the macro is drawn
+     - Open. The sections are placed side by side only in the drawn
+       macro, where the model takes the full matrix or bounds the dropped
+       entries.
+     - Not built yet (the drawn macro).
+   * - 24
+     - The trim-code sweep keeps the trimmed code's coupling at every code.
+     - minor
+     - Open for the model's work on the drawn macro. With the array
+       redrawn the coupling no longer grows at low codes (5 fF at code 0
+       against 245).
+     - Not built yet (the drawn macro).
+   * - 25
+     - The output load is unstated, and a load on the outputs eats trim
+       reach (5 pF left none at ss_hot).
+     - serious
+     - The datasheet allows 2 pF per output and gives the differential
+       output impedance from 1.5 to 2.5 MHz.
+     - Rows fc_reach_2pf, irr_2pf and passband_gain_2pf at every corner
+       (bench parameter cload), ``tests/load.test``, and ``make zout``.
+   * - 26
+     - Three trim rules: nearest zero in the specification, a failure
+       without a crossing in ``trim/trim.tcl``, the end nearest 2 MHz in
+       the fc bench.
+     - serious
+     - One rule everywhere: the code nearest zero, with a flag that says
+       whether the sweep crossed. The datasheet states it, with the tone
+       level and the wait after a code change.
+     - ``tests/trim.test`` (sweeps that do not cross, in both directions,
+       and one beyond +180 degrees), the fc bench's trim_crossed figure,
+       and row fc_reach.
+   * - 27
+     - The PTAT bias takes power at typical process and supply to 2.015
+       mW at 45 C.
+     - serious risk
+     - Open for the drawn macro, with the trade against IM3, noise and
+       dynamic range.
+     - Not built yet (a power row at 45 C).
+   * - 28
+     - At ff, 1.98 V, 85 C with high passives, section 1's output common
+       mode sits 50.8 mV above vcm, and the startup row reads 90 us.
+     - serious
+     - Every section sat about 49 mV high there, section 1 2 mV more
+       because of the mixer's 1.0 V input. The cmfb's zero-error point
+       does not track the fixed loads over process and supply. RR in
+       bias_gen went from 90 to 84 um, which centres the spread (-32 to
+       +33 mV over the corners and crossings).
+     - Row output_cm (at most 40 mV at every corner, start-up bench),
+       and the crossing ff_hot_high in ``make crossings``.
+   * - 29
+     - Three sections of about 0.98 MHz pole real part give 31.2 dB at the
+       lower band edge, and the stretch row leaves 1.2 dB for trim error,
+       mismatch and coupling.
+     - analysis
+     - The array fix, then the degeneration resistors at four times the
+       area, for Gm matching. The worst of ten samples at ss_hot went
+       from 28.70 to 30.20 dB.
+     - Row irr_stretch on the extracted section (met at every corner),
+       and ``make model-sweep``.

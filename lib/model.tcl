@@ -277,16 +277,48 @@ proc model::same_frequencies {model transistors tolerance} {
 }
 
 # Larger of the I and Q differences, from two dicts i q of least IRR in dB
-proc model::band_error_db {model transistors} {
+proc model::least_error_db {model transistors} {
     set worst 0.0
     foreach line {i q} {
         foreach what {model transistors} {
             if {![dict exists [set $what] $line]} {
-                error "model::band_error_db: the $what have no $line figure"
+                error "model::least_error_db: the $what have no $line figure"
             }
         }
         set error [measure::abs_error_db [dict get $model $line] [dict get $transistors $line]]
         set worst [expr {max($worst, $error)}]
+    }
+    return $worst
+}
+
+# Largest difference in IRR between two responses at the same points of the
+# band, I and Q apart: a dict of the difference in dB, its output and its
+# frequency. It bounds the difference of the least IRRs as well.
+proc model::point_error_db {model transistors fmin fmax} {
+    set what "model::point_error_db"
+    model::same_frequencies [dict get $model freqs] [dict get $transistors freqs] 1e-9
+    set worst ""
+    foreach line {I Q} {
+        foreach response {model transistors} {
+            set irr($response) {}
+            dict with $response {
+                foreach pos [set pos$line] neg [set neg$line] {
+                    lappend irr($response) [measure::irr_db $pos $neg]
+                }
+            }
+        }
+        foreach f [dict get $model freqs] a $irr(model) b $irr(transistors) {
+            if {$f < $fmin || $f > $fmax} {
+                continue
+            }
+            set error [expr {abs($a - $b)}]
+            if {$worst eq "" || $error > [dict get $worst error_db]} {
+                set worst [dict create error_db $error line [string tolower $line] f_hz $f]
+            }
+        }
+    }
+    if {$worst eq ""} {
+        error "$what: no frequency point lies in \[$fmin, $fmax\]"
     }
     return $worst
 }

@@ -228,20 +228,20 @@ test model_lib-5.2 {the band's limits leave points out} -body {
 } -match near -result {{40.0 60.0} 1e-6}
 
 test model_lib-5.3 {the larger error is I's} -body {
-    model::band_error_db {i 30.5 q 31.0} {i 30.0 q 31.1}
+    model::least_error_db {i 30.5 q 31.0} {i 30.0 q 31.1}
 } -match near -result {0.5 1e-9}
 
 test model_lib-5.4 {the larger error is Q's} -body {
-    model::band_error_db {i 30.0 q 31.0} {i 30.1 q 31.4}
+    model::least_error_db {i 30.0 q 31.0} {i 30.1 q 31.4}
 } -match near -result {0.4 1e-9}
 
 test model_lib-5.5 {I and Q traded between model and transistors} -body {
-    model::band_error_db {i 32.3 q 29.4} {i 29.5 q 32.3}
+    model::least_error_db {i 32.3 q 29.4} {i 29.5 q 32.3}
 } -match near -result {2.9 1e-9}
 
 test model_lib-5.6 {a missing figure fails} -body {
-    model::band_error_db {i 30.0} {i 30.1 q 31.4}
-} -returnCodes error -result {model::band_error_db: the model have no q figure}
+    model::least_error_db {i 30.0} {i 30.1 q 31.4}
+} -returnCodes error -result {model::least_error_db: the model have no q figure}
 
 test model_lib-5.7 {sweeps at other points fail} -body {
     model::same_frequencies {1.5e6 2.0e6 2.5e6} {1.5e6 2.001e6 2.5e6} 1e-9
@@ -256,4 +256,59 @@ test model_lib-5.9 {sweeps at the same points pass} -body {
 } -result {}
 
 file delete -force $scratch
+# IRR point by point over the band
+
+proc flat_response {freqs image_i image_q} {
+    set response [dict create freqs $freqs posI {} negI {} posQ {} negQ {}]
+    foreach f $freqs i $image_i q $image_q {
+        dict lappend response posI {1 0}
+        dict lappend response posQ {0 1}
+        dict lappend response negI [list $i 0]
+        dict lappend response negQ [list 0 $q]
+    }
+    return $response
+}
+
+test model_lib-6.1 {the largest point difference is found inside the band} -body {
+    set model [flat_response {1.5e6 2e6 2.5e6} {0.01 0.001 0.01} {0.01 0.01 0.01}]
+    set transistors [flat_response {1.5e6 2e6 2.5e6} {0.01 0.002 0.01} {0.01 0.01 0.01}]
+    set point [model::point_error_db $model $transistors 1.5e6 2.5e6]
+    list [dict get $point error_db] [dict get $point f_hz]
+} -match near -result {{6.0206 2e6} 1e-4}
+
+test model_lib-6.2 {the output is named, here Q} -body {
+    set model [flat_response {1.5e6 2e6} {0.01 0.01} {0.01 0.02}]
+    set transistors [flat_response {1.5e6 2e6} {0.01 0.01} {0.01 0.01}]
+    dict get [model::point_error_db $model $transistors 1.5e6 2.5e6] line
+} -result q
+
+test model_lib-6.3 {the same difference in the other order} -body {
+    set model [flat_response {1.5e6 2e6} {0.01 0.01} {0.01 0.01}]
+    set transistors [flat_response {1.5e6 2e6} {0.01 0.01} {0.01 0.02}]
+    dict get [model::point_error_db $model $transistors 1.5e6 2.5e6] error_db
+} -match near -result {6.0206 1e-4}
+
+test model_lib-6.4 {equal least values hide a shifted curve that the points see} -body {
+    set model [flat_response {1.5e6 2e6 2.5e6} {0.01 0.001 0.003} {0.01 0.001 0.003}]
+    set transistors [flat_response {1.5e6 2e6 2.5e6} {0.01 0.003 0.001} {0.01 0.003 0.001}]
+    set least [model::least_error_db [model::irr_apart $model 1.5e6 2.5e6] [model::irr_apart $transistors 1.5e6 2.5e6]]
+    list $least [dict get [model::point_error_db $model $transistors 1.5e6 2.5e6] error_db]
+} -match near -result {{0.0 9.5424} 1e-4}
+
+test model_lib-6.5 {points outside the band are left out} -body {
+    set model [flat_response {1.0e6 2e6} {0.1 0.01} {0.1 0.01}]
+    set transistors [flat_response {1.0e6 2e6} {0.01 0.01} {0.01 0.01}]
+    dict get [model::point_error_db $model $transistors 1.5e6 2.5e6] error_db
+} -match near -result {0.0 1e-9}
+
+test model_lib-6.6 {no point in the band fails} -body {
+    set model [flat_response {1.0e6} {0.01} {0.01}]
+    model::point_error_db $model $model 1.5e6 2.5e6
+} -returnCodes error -match glob -result {*no frequency point*}
+
+test model_lib-6.7 {responses at other points fail} -body {
+    model::point_error_db [flat_response {1.5e6 2e6} {0.01 0.01} {0.01 0.01}] \
+        [flat_response {1.5e6 2.1e6} {0.01 0.01} {0.01 0.01}] 1.5e6 2.5e6
+} -returnCodes error -match glob -result {*is not the transistors'*}
+
 cleanupTests
