@@ -21,10 +21,12 @@ trim, shared by all twelve integrator output nodes, sets it back to 2 MHz.
 
 Every figure below names the run it comes from. "The sign-off run" is the
 whole ``signoff run`` of ``signoff/invif.toml`` that ended on 2026-12-22
-at 02:11 UTC (``make test``), in which all three sections are the drawn
+at 16:09 UTC (``make test``), in which all three sections are the drawn
 section, extracted with its wiring capacitance, and bias_gen and the
 top-level netlist are schematics with estimated wire loads on the bias and
-trim lines. Both configurations were SIGNOFF PASS in that run.
+trim lines. invif and complex_section were SIGNOFF PASS in that run, and
+bias_gen and macro, which are not drawn yet, SIGNOFF OPEN with their one
+row each in ``signoff/pending``.
 
 Place in the receiver
 ---------------------
@@ -90,8 +92,8 @@ Pins
      - Q input from the mixer
    * - ioutp, ioutn
      - out
-     - common mode within -17 to +36 mV of vcm, which lies between 0.99
-       and 1.10 V
+     - common mode within 40 mV of vcm, which lies between 0.99 and
+       1.10 V
      - I output
    * - qoutp, qoutn
      - out
@@ -116,9 +118,10 @@ The symbol for xschem is ``xschem/invif.sym``. It netlists as
 trim4 vdd vss invif``, which is the port order of ``netlist/invif.spice``.
 It does not expand a schematic, so a testbench must include
 ``netlist/invif.spice`` and the cells below it. The output common mode
-above is from the startup bench on the extracted section, over the
-sign-off corners and the crossings, as recorded in the design notes
-(Output common mode).
+above is the row output_cm of the startup bench on the extracted section.
+It reads at most 25.5 mV in the sign-off run (ss_cold) and 33.3 mV at the
+crossings (ff_hot_high, ``make crossings`` of 2026-12-22), both without
+mismatch.
 
 Operating conditions
 --------------------
@@ -141,7 +144,8 @@ impedances, loads and input common modes have not been simulated.
    * - Source impedance
      - 1 kohm in series with each input pin (noisy in the noise rows)
    * - Output load
-     - 1 pF from each output pin to vss, the next stage's input and routing
+     - 1 pF from each output pin to vss, the next stage's input and
+       routing, and up to 2 pF in the rows marked 2 pF (see Output)
    * - Input level
      - 150 mVpp differential per tone in the tone and IM3 rows
    * - Trim pins
@@ -203,6 +207,56 @@ sign-off run gives the supply power at every corner, after trim:
      - 2.27
      - 2.38
 
+Output
+------
+
+The outputs are the nodes of the last integrator, so they have no
+buffer. The next stage's input and the routing load each pin, and that
+capacitance adds to the integrator's own, where the trim takes it out
+together with the array. A larger load therefore costs trim reach at the
+slow corners. Each output pin may carry up to 2 pF to vss. At that load
+the project's rows fc_reach_2pf, irr_2pf and passband_gain_2pf hold at
+every corner, and in the sign-off run the least trim reach is 4.4 % (at
+ss_hot, against 7.2 % at 1 pF), the least IRR 30.1 dB and the gain -0.53
+to +0.83 dB.
+
+The differential output impedance of the I output after trim, with the
+inputs quiet and no load (zout bench, ``make zout`` of 2026-12-22 on the
+extracted section), is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_low
+   * - At 1.5 MHz (kohm, deg)
+     - 8.51, +11.2
+     - 9.70, +11.2
+     - 9.41, +11.2
+     - 7.13, +12.0
+     - 7.22, +10.6
+   * - At 2 MHz (kohm, deg)
+     - 10.6, -9.3
+     - 12.1, -7.9
+     - 11.8, -9.0
+     - 8.98, -8.5
+     - 8.97, -8.6
+   * - At 2.5 MHz (kohm, deg)
+     - 10.5, -32.7
+     - 12.2, -30.5
+     - 11.6, -32.1
+     - 8.89, -32.3
+     - 8.97, -30.9
+
+The Q output is the same by symmetry. A resistive load across the
+outputs would sit in parallel with RL (21 kohm at tt) and widen the band
+and lower the gain, so a resistive next stage needs a buffer. Resistive
+loads have not been simulated.
+
 Rows
 ----
 
@@ -250,17 +304,17 @@ prints both figures:
      - ff_cold
      - ss_hot_low
    * - Referred to the wanted channel (uVrms)
-     - 61.5
-     - 74.5
-     - 59.6
-     - 51.1
-     - 65.6
+     - 61.6
+     - 74.9
+     - 60.0
+     - 50.9
+     - 65.8
    * - Per input, equal independent noise on I and Q (uVrms)
-     - 87.0
-     - 105.4
-     - 84.3
-     - 72.3
-     - 92.8
+     - 87.2
+     - 106.0
+     - 84.9
+     - 72.0
+     - 93.0
 
 Both lines are from the noise bench of the sign-off run. The 80 uVrms limit
 of the specification applies to the first. ngspice has no periodic noise
@@ -271,8 +325,8 @@ Trim
 ----
 
 The centre frequency moves with R C over process and temperature. At
-code 12, which centres the filter at tt, it runs from 1.54 MHz at ss_hot
-to 2.64 MHz at ff_cold (fc_codes bench, ``signoff sim`` runs of
+code 12, which centres the filter at tt, it runs from 1.53 MHz at ss_hot
+to 2.63 MHz at ff_cold (fc_codes bench, ``signoff sim`` runs of
 2026-12-22 on the extracted section). The trim adds 0 to 31 units of
 0.40 pF to every integrator output node, so a higher code lowers the
 centre frequency. One code serves all twelve nodes, because the five
@@ -325,23 +379,29 @@ as the midpoint of the -3 dB edges of the positive-sequence gain:
      - ss_hot_low
    * - Code
      - 12
-     - 3
+     - 2
      - 4
      - 26
-     - 24
+     - 23
+   * - I-path phase at 2 MHz at that code (deg)
+     - -3.45
+     - +0.90
+     - -3.28
+     - +0.50
+     - +3.05
    * - Centre frequency after trim (MHz)
-     - 1.995
-     - 1.988
-     - 2.014
-     - 2.002
-     - 1.986
+     - 1.981
+     - 2.005
+     - 1.982
+     - 2.005
+     - 2.011
 
 The fc_codes bench sweeps the same filter at every code (see the plot
 below). In its runs of 2026-12-22 one code step moves the centre frequency
-by 1.4 to 2.8 % at the two codes on either side of 2 MHz, and by 1.35 to
-3.7 % over the whole range, the largest steps at the low codes. A trimmed
+by 1.4 to 3.6 % at the two codes on either side of 2 MHz, and by 1.3 to
+3.6 % over the whole range, the largest steps at the low codes. A trimmed
 part therefore lands within about half a step of 2 MHz. The largest error
-after trim in the sign-off run is 0.72 %, at ss_hot_low.
+after trim in the sign-off run is 0.96 %, at tt.
 
 Model
 -----
@@ -366,9 +426,11 @@ with tau = tan phi / (2 pi 2 MHz), so that g (1 - j w tau) is exactly the
 measured transfer at 2 MHz. A negative phi is a lead. The model steps at
 0.5 ns, and each section's 2 x 2 system is discretised exactly for an
 input held over the step. The testbench ``model/invif_tb.sv`` drives
-quadrature tones of either sequence and takes each output's phasor by
-correlation over 16 whole periods, after a settling time of 32 of the
-slowest section's time constants. ``make model`` builds it with Verilator.
+quadrature tones of either sequence and fits each output's phasor by
+least squares over 16 whole periods, after a settling time of 32 of the
+slowest section's time constants. A tone can sit between whole time
+steps (``+f_exact``), so the model runs at the transistors' own frequency
+points. ``make model`` builds it with Verilator.
 
 The model bench (``benches/model.tcl``, row model_irr) takes the
 parameters at the corner from the three extracted sections, with all
@@ -389,22 +451,30 @@ At tt in the sign-off run it gave:
    * - Unit Gm (mean of 18)
      - 51.3 uS
    * - Input unit phase (second section)
-     - 0.67 degrees lag
+     - 0.62 degrees lag
    * - Coupling pair phase, I and Q (first section)
-     - 0.36 degrees lag, 0.34 degrees lead
+     - 0.03 and 0.05 degrees lead
    * - Unit output conductance
-     - 0.90 uS
+     - 0.89 uS
    * - RL
      - 21.0 kohm
    * - Node capacitance, sections 1 and 2, and section 3
-     - 16.1 pF and 16.7 pF
+     - 16.2 pF and 16.8 pF
    * - IRR at 2 MHz, model and transistors
-     - 35.83 dB and 35.87 dB
+     - 37.20 dB and 37.20 dB
+   * - Least IRR from 1.5 to 2.5 MHz, I output, model and transistors
+     - 31.08 dB and 31.22 dB
+   * - Least IRR from 1.5 to 2.5 MHz, Q output, model and transistors
+     - 31.25 dB and 31.40 dB
 
-The coupling pairs lag on I and lead on Q because the drawn array couples
-each I node to the Q node of the same sign (design notes, Model). The
-model carries that coupling in the phase split, which is why it agrees
-with the transistors to 0.05 dB at every corner in ``make model-sweep``.
+The same bench runs the model at the 101 points from 1.5 to 2.5 MHz where
+the transistors' irr runs are taken, and the row model_band holds the
+largest difference at any point, I and Q apart, at 0.3 dB at tt and
+ss_hot. It reads 0.21 dB at tt and 0.24 dB at ss_hot in the sign-off run.
+The array no longer couples each I node to the Q node of the same sign,
+so the coupling pairs of I and Q now have nearly equal phases (0.14 and
+0.18 degrees lead at ss_hot), where the first drawn array split them into
+a lag and a lead (design notes, I and Q coupled in the array).
 
 ``make model-sweep`` runs the model bench at every corner, on the ten
 fixed-seed mismatch samples at ss_hot, and the bench model_codes for the
@@ -438,23 +508,24 @@ Plots
 .. figure:: typ_response.png
 
    Gain of both sequences at tt after trim, from ``make typ`` on
-   2026-12-21 with the drawn section extracted. The positive sequence is
+   2026-12-22 with the drawn section extracted. The positive sequence is
    the wanted channel and the negative sequence the image. The same run
-   read 35.9 dB of IRR at 2 MHz and 30.6 dB at least from 1.5 to 2.5 MHz.
+   read 37.6 dB of IRR at 2 MHz and 31.2 dB at least from 1.5 to 2.5 MHz.
 
 .. figure:: irr_corners.png
 
    Least IRR of the I and Q outputs against frequency at every corner
    after trim, from the irr bench's data files of the sign-off run. The
-   least is 29.5 dB, at the lower band edge at ss_hot.
+   least is 30.2 dB, at the lower band edge at ss_hot_low.
 
 .. figure:: irr_mismatch.png
 
    Least IRR from 1.5 to 2.5 MHz of each of the ten fixed-seed mismatch
    samples at each corner, from the irr_mismatch row of the sign-off run.
-   Every sample meets the 25 dB limit. The 30 dB stretch row is missed by
-   all ten samples at ss_hot and six at ss_cold, and the worst is
-   28.6 dB (ss_hot, sample 9).
+   Every sample meets the 25 dB limit and the 30 dB stretch row, and the
+   worst is 30.2 dB (ss_hot, sample 5). The row takes no samples at
+   ss_hot_low, where ten samples in a ``signoff sim`` of the irr bench on
+   2026-12-22 read 29.97 dB at worst (sample 4), under the stretch row.
 
 .. figure:: fc_codes.png
 
@@ -465,6 +536,6 @@ Plots
 
 .. figure:: layout.png
 
-   The drawn complex section, 536 um by 351 um, from ``make picture``.
+   The drawn complex section, 546 um by 351 um, from ``make picture``.
    The I and Q integrators are mirrored about a wiring channel, and the
    capacitor array with its trim switches lies beside them.

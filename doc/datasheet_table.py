@@ -65,7 +65,8 @@ def read_values(run, setup):
     if not os.path.isfile(path):
         raise InputError(f"{relative(path)} is missing")
     units = {row["name"]: row["unit"] for row in setup["rows"]}
-    where_pattern = re.compile(r"^(\S+)(?: sample (\d+))?$")
+    # a corner, then a sample number, then the parameters of an `at` row
+    where_pattern = re.compile(r"^(\S+)(?: sample (\d+))?((?: [A-Za-z_]\w*=\S+)*)$")
     values = {}
     with open(path, newline="") as handle:
         lines = list(csv.reader(handle))
@@ -81,7 +82,8 @@ def read_values(run, setup):
             raise InputError(f"{relative(path)} line {number}: row {name} is not in the configuration")
         match = where_pattern.match(where)
         if not match or match.group(1) not in setup["corners"]:
-            raise InputError(f"{relative(path)} line {number}: '{where}' is not a corner or a sample of one")
+            raise InputError(f"{relative(path)} line {number}: '{where}' is not a corner, a sample of one"
+                             " or a corner at a parameter value")
         if unit != units[name]:
             raise InputError(f"{relative(path)} line {number}: unit {unit} where row {name} has {units[name]}")
         try:
@@ -95,7 +97,7 @@ def read_values(run, setup):
 
 
 def netlist_of(run, bench, where):
-    folder = os.path.join(run, "spec", bench, where.replace(" ", "_"))
+    folder = os.path.join(run, "spec", bench, re.sub(r"[ =]", "_", where))
     return "extracted section" if extracted(folder) else "schematic"
 
 
@@ -143,7 +145,7 @@ def table_rows(run, setup, values, figures):
         if reported is not None and not math.isclose(reported, worst_value, rel_tol=1e-6, abs_tol=1e-12):
             raise InputError(f"row {row['name']}: worst value {worst_value} in values.csv,"
                              f" {reported} in {relative(run)}/report.json")
-        at_tt = [value for where, value in measured if where == "tt" or where.startswith("tt sample ")]
+        at_tt = [value for where, value in measured if where == "tt" or where.startswith("tt ")]
         if not at_tt:
             tt_text = ""
         elif len(at_tt) == 1:

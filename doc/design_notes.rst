@@ -402,6 +402,14 @@ more nodes (1375 equations for one section and its load, against 1199 on
 the schematic), and the filter now holds every row at a fifth corner.
 One ``make crossings`` run, before RF was shortened, took 7 min 9 s.
 
+With the array redrawn and the rows at 2 pF, the output common mode and
+model_band added, the whole ``make test`` (four configurations, two of
+them open with nothing drawn) took 11 min 11 s on 8 cores on 2026-12-22.
+The filter's rows took 6 min 36 s of that, its planted faults 1 min 52 s
+and the section's rows 1 min 52 s. ``make crossings`` at five crossings
+took 3 min 53 s, and ``make model-sweep`` 6 min 53 s, partly beside the
+crossings.
+
 
 
 Benches
@@ -538,6 +546,27 @@ Stretch row under mismatch
    the bench's deck draws the same mismatch as the irr bench's. We did not
    resize the units then, since the array coupling above was worth more
    (see Stretch IRR row for what followed).
+
+Model row over the band
+   The locked model row compares IRR at 2 MHz, where each unit's phase is
+   fitted, so it agrees mostly by construction: with every lag turned into
+   a lead it still read 0.099 dB. The model bench now also runs the model
+   at the 101 points from 1.5 to 2.5 MHz where the transistors' irr runs
+   are taken (the testbench fits each phasor by least squares, so a tone
+   can sit between whole time steps), and the row model_band holds the
+   difference at 0.3 dB at tt and ss_hot. The admittance arithmetic moved
+   into ``lib/model.tcl``, where a deck of ideal units with planted lags,
+   leads and loads checks it. The first form of the row compared the
+   least IRR of I and of Q. On the array that coupled I to Q, the flipped
+   sign made the model's I and Q trade places (1.31 dB at tt, 2.84 dB at
+   ss_hot), but once the array was redrawn the coupling pairs' phases fell
+   to 0.03 to 0.18 degrees, and the flipped model read 0.09 dB at ss_hot
+   against 0.15 dB for the true one. The least values hide a curve that
+   moves sideways, so the row now takes the largest difference at any of
+   the 101 points, I and Q apart, which also bounds the difference of the
+   least values. It reads 0.21 dB at tt and 0.24 dB at ss_hot, and 0.34
+   and 0.60 dB with the flipped sign (``signoff sim`` of the model bench,
+   with and without ``tests/faults/model_lead.patch``).
 
 Fault that moves the model
    A degeneration resistor drawn at the wrong length in both views passes

@@ -287,13 +287,15 @@ until it is drawn.
        the phases were fitted, so a model with every lag turned into a
        lead still read 0.099 dB.
      - serious
-     - The model bench also compares the least IRR from 1.5 to 2.5 MHz of
-       I and Q apart. The admittance arithmetic lives in
+     - The model bench also compares model and transistors at the 101
+       points from 1.5 to 2.5 MHz, I and Q apart, and takes the largest
+       difference. The least values alone stopped seeing the flipped sign
+       once the array was redrawn. The admittance arithmetic lives in
        ``lib/model.tcl``.
      - Row model_band (at most 0.3 dB at tt and ss_hot),
        ``tests/model_lib.test`` on a linear deck of known answer, and the
-       planted fault ``tests/faults/model_lead.patch``, which reads 1.31
-       and 2.84 dB.
+       planted fault ``tests/faults/model_lead.patch``, which reads 0.34
+       and 0.60 dB.
    * - 23
      - The model has no place for admittances between sections: 100 fF
        planted between section 1's Q and section 2's I move model and
@@ -355,5 +357,7 @@ until it is drawn.
      - The array fix, then the degeneration resistors at four times the
        area, for Gm matching. The worst of ten samples at ss_hot went
        from 28.70 to 30.20 dB.
-     - Row irr_stretch on the extracted section (met at every corner),
-       and ``make model-sweep``.
+     - Row irr_stretch on the extracted section (met at the four corners
+       where it runs its samples; at ss_hot_low, which it does not run,
+       ten samples read 29.97 dB at worst in a ``signoff sim`` of the irr
+       bench on 2026-12-22), and ``make model-sweep``.

@@ -27,48 +27,68 @@ sets the centre frequency.
 
 ## Results
 
-From `signoff run` of `signoff/invif.toml` and `signoff/complex_section.toml`
-on 2026-12-22 (`make test`, 19 min 8 s on 8 cores), where both are SIGNOFF
-PASS. Every
-section of the filter is the drawn section, extracted with its wiring
-capacitance (`make layout`). bias_gen, the top-level netlist and its
-estimated wire loads on the bias and trim lines are schematic, which is why
-signoff labels the filter's rows "on the schematic". The worst case over
-tt, ss_hot, ss_cold, ff_cold and the crossing ss_hot_low (see
-`doc/crossings.rst`) is shown. Mismatch rows take ten fixed-seed samples at
-each of the first four corners.
+From `make test` on 2026-12-22, whose `signoff run` of `signoff/invif.toml`
+ended at 16:09 UTC (11 min 11 s for the whole `make test` on 8 cores).
+invif and complex_section are SIGNOFF PASS. bias_gen and macro are
+SIGNOFF OPEN, because neither is drawn yet and each has its one row in
+`signoff/pending`. Every section of the filter is the drawn section,
+extracted with its wiring capacitance (`make layout`). bias_gen, the
+top-level netlist and its estimated wire loads on the bias and trim lines
+are schematic, which is why signoff labels the filter's rows "on the
+schematic". The worst case over tt, ss_hot, ss_cold, ff_cold and the
+crossing ss_hot_low (see `doc/crossings.rst`) is shown. Mismatch rows take
+ten fixed-seed samples at each of the first four corners, and ss_hot_low
+runs without mismatch.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| IRR of a 2 MHz tone, transient, after trim | at least 25 dB | 33.7 dB | ss_hot |
-| Passband gain at 2 MHz | -1.5 to 1.5 dB | -0.50 to +0.84 dB | ss_hot_low, ff_cold |
-| Least IRR, 1.5 to 2.5 MHz | at least 25 dB | 29.5 dB | ss_hot |
-| Least IRR, 1.5 to 2.5 MHz, mismatch | at least 25 dB | 28.6 dB | ss_hot, sample 9 |
-| Stretch: the same, at least 30 dB | at least 30 dB | 28.6 dB (missed) | ss_hot, sample 9 |
-| Centre frequency error after trim | at most 3 % | 0.72 % | ss_hot_low |
-| Trim reach past 2 MHz | at least 0 % | 7.2 % | ff_cold |
-| In-band IM3, 1.9 and 2.1 MHz, 150 mVpp each | at most -40 dBc | -42.1 dBc | ss_cold |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 80 uVrms | 74.5 uVrms | ss_hot |
+| IRR of a 2 MHz tone, transient, after trim | at least 25 dB | 36.3 dB | ss_hot_low |
+| Passband gain at 2 MHz | -1.5 to 1.5 dB | -0.48 to +0.90 dB | ss_hot_low, ff_cold |
+| Least IRR, 1.5 to 2.5 MHz | at least 25 dB | 30.2 dB | ss_hot_low |
+| Least IRR, 1.5 to 2.5 MHz, mismatch | at least 25 dB | 30.2 dB | ss_hot, sample 5 |
+| Stretch: the same, at least 30 dB | at least 30 dB | 30.2 dB (met at its four corners) | ss_hot, sample 5 |
+| Centre frequency error after trim | at most 3 % | 0.96 % | tt |
+| Trim reach past 2 MHz | at least 0 % | 6.9 % | ff_cold |
+| In-band IM3, 1.9 and 2.1 MHz, 150 mVpp each | at most -40 dBc | -41.7 dBc | ss_cold |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 80 uVrms | 74.9 uVrms | ss_hot |
 | Supply power | at most 2 mW | 1.94 mW | tt |
-| Stretch: dynamic range | at least 60 dB | 59.5 dB (missed) | ss_hot_low (60.0 dB at ss_cold) |
-| CMFB phase margin | at least 55 deg | 63.0 deg | ff_cold |
+| Stretch: dynamic range | at least 60 dB | 59.8 dB (missed) | ss_cold |
+| CMFB phase margin | at least 55 deg | 62.9 deg | ff_cold |
 | Start-up after the supply ramp | at most 50 us | 0.5 us | ss_cold |
-| Model against transistors, IRR at 2 MHz | at most 2 dB | 0.04 dB | tt |
-| One section alone, least IRR, mismatch at tt | at least 8.34 dB | 10.1 dB | tt, sample 6 |
-| The same at every corner (the project's own row) | at least 8.34 dB | 9.9 dB | ss_hot, sample 6 |
+| Model against transistors, IRR at 2 MHz | at most 2 dB | 0.002 dB | tt |
+| One section alone, least IRR, mismatch at tt | at least 8.34 dB | 10.2 dB | tt, sample 3 |
+
+The project adds rows of its own to the same runs:
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| One section alone, least IRR, mismatch at every corner | at least 8.34 dB | 10.1 dB | ss_cold, sample 6 |
+| Uncancelled I-to-Q coupling of the array, codes 0, 3, 12 and 31 | at most 25 fF | 5.1 fF | extraction, typical MIM |
+| Trim reach with 2 pF on each output | at least 0 % | 4.4 % | ss_hot |
+| Least IRR with 2 pF on each output | at least 25 dB | 30.1 dB | ss_hot |
+| Passband gain with 2 pF on each output | -1.5 to 1.5 dB | -0.53 to +0.83 dB | ss_hot_low, ff_cold |
+| Output common mode against vcm after start-up | at most 40 mV | 25.5 mV | ss_cold |
+| Model against transistors over the band, I and Q apart | at most 0.3 dB | 0.24 dB | ss_hot |
 
 The drawn section passes the kit's DRC (Magic and KLayout) with no error
-and matches its schematic in LVS (`signoff/complex_section.toml`, SIGNOFF
-PASS in the same run). The noise figure is the I output's noise over the
-wanted channel's gain. For equal independent noise on both inputs the
-figure is sqrt(2) larger (105 uVrms at ss_hot). `signoff/pending` is
-empty. The two stretch rows are printed as missed, and the datasheet and
-`doc/design_notes.rst` (Model) say what stands between the filter and the
-30 dB stretch row.
+and matches its schematic in LVS (`signoff/complex_section.toml` in the
+same run). The noise figure is the I output's noise over the wanted
+channel's gain. For equal independent noise on both inputs the figure is
+sqrt(2) larger (106 uVrms at ss_hot).
+
+The 30 dB stretch row runs its mismatch at the four corners of its
+limits, where it is met with 0.2 dB to spare. At the crossing ss_hot_low,
+which holds every other row, the least of the ten samples is 29.97 dB
+(sample 4, one of ten under 30 dB, in `signoff sim signoff/invif.toml irr
+--corner ss_hot_low --samples 10` on 2026-12-22), so the stretch row is
+not met at every corner. The dynamic range row misses by 0.23 dB at
+ss_cold, where the outputs sit about 26 mV below vcm. Both stretch rows are printed and gate nothing, and
+`doc/design_notes.rst` (Stretch IRR row) gives what each step towards
+30 dB bought.
 
 ![The drawn section](doc/layout.png)
 
-The section is 536 um by 351 um. The I and Q integrators are mirrored
+The section is 546 um by 351 um. The I and Q integrators are mirrored
 about a wiring channel, each a row of three transconductor units with the
 cmfb and RL beyond a gap, and the capacitor array lies beside them with
 its trim switches along the bottom edge.
@@ -87,8 +107,8 @@ make test         # netlists, layout, unit tests, then signoff run on every conf
 `make typ` installs the Debian package gnuplot-nox when it runs as root and
 gnuplot is missing, as `.ci/run` installs its packages; anyone else is told
 which package to install. It prints the IRR at 2 MHz and its least from 1.5
-to 2.5 MHz (35.9 and 30.6 dB at tt with the drawn section extracted, in the
-run of 2026-12-21), and draws the passband and the rejected image:
+to 2.5 MHz (37.6 and 31.2 dB at tt with the drawn section extracted, in the
+run of 2026-12-22), and draws the passband and the rejected image:
 
 ![Typical response](doc/typ_response.png)
 
@@ -104,6 +124,7 @@ Other targets:
 | `make model` | builds the real-number model's testbench, build/model/invif_tb, with Verilator |
 | `make model-sweep` | the model against trim code at every corner and against unit mismatch, outside CI; writes doc/model_sweep.rst and its two plots |
 | `make fc-codes` | the centre frequency at every trim code and corner, for the datasheet |
+| `make zout` | the differential output impedance from 1.5 to 2.5 MHz at every corner, for the datasheet |
 | `make datasheet` | the datasheet's rows table and plots from the last `make test` and `make fc-codes` |
 
 ## Ports
