@@ -207,6 +207,45 @@ sign-off run gives the supply power at every corner, after trim:
      - 2.27
      - 2.38
 
+At typical process the supply power rises with temperature, because the
+constant-gm bias draws a current proportional to absolute temperature,
+and with the supply. The table gives the supply power after trim and, in
+parentheses, the supply current (tone bench on the extracted section,
+``signoff sim signoff/invif.toml tone --corner tt --at
+temp=-20,27,37,45,85 --at vdd=1.62,1.8,1.98`` on 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - 1.62 V
+     - 1.80 V
+     - 1.98 V
+   * - -20 C
+     - 1.53 mW (0.945 mA)
+     - 1.74 mW (0.967 mA)
+     - 1.95 mW (0.987 mA)
+   * - 27 C
+     - 1.71 mW (1.057 mA)
+     - 1.94 mW (1.079 mA)
+     - 2.17 mW (1.097 mA)
+   * - 37 C
+     - 1.75 mW (1.081 mA)
+     - 1.98 mW (1.102 mA)
+     - 2.22 mW (1.121 mA)
+   * - 45 C
+     - 1.78 mW (1.100 mA)
+     - 2.02 mW (1.121 mA)
+     - 2.26 mW (1.139 mA)
+   * - 85 C
+     - 1.93 mW (1.192 mA)
+     - 2.18 mW (1.212 mA)
+     - 2.44 mW (1.230 mA)
+
+The specification's 2 mW holds at typical (tt, 1.80 V, 27 C). At 1.80 V
+the power passes 2 mW between 37 and 45 C, and at 1.98 V it is over 2 mW
+from 27 C up. A body-worn part runs at 30 to 37 C.
+
 Output
 ------
 
@@ -266,7 +305,8 @@ for the drawn section alone. ``make datasheet`` rewrites it, together with
 the plots of the IRR and of the trim codes, after ``make test`` and
 ``make fc-codes``. It lists every row of the specification and
 the project's own rows, with the least and greatest value over the corners
-and samples and the one with the least margin. The netlist column says
+and samples, the one with the least margin, and the corners and samples
+that the row covers. The netlist column says
 what the row's runs simulated, from the cells file that signoff wrote
 beside each deck. Every bench of the filter, the cmfb and startup decks
 included, ran on the extracted section, because signoff supplies the
@@ -471,6 +511,9 @@ The same bench runs the model at the 101 points from 1.5 to 2.5 MHz where
 the transistors' irr runs are taken, and the row model_band holds the
 largest difference at any point, I and Q apart, at 0.3 dB at tt and
 ss_hot. It reads 0.21 dB at tt and 0.24 dB at ss_hot in the sign-off run.
+At the other corners, which the row does not hold, ``make model-sweep`` of
+2026-12-22 reads 0.30 dB at ss_cold, 0.15 dB at ff_cold and 0.26 dB at
+ss_hot_low.
 The array no longer couples each I node to the Q node of the same sign,
 so the coupling pairs of I and Q now have nearly equal phases (0.14 and
 0.18 degrees lead at ss_hot), where the first drawn array split them into

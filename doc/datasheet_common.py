@@ -20,6 +20,12 @@ def need(path):
     return path
 
 
+# A row's place in values.csv ("ss_hot sample 3", "tt cload=2p") names the
+# run folder of its bench, with spaces and '=' as underscores
+def bench_folder(run, bench, where):
+    return os.path.join(run, "spec", bench, re.sub(r"[ =]", "_", where))
+
+
 # values.csv calls every netlist "schematic", so we read what the cells file
 # that signoff wrote beside the deck says about the section instead
 def extracted(folder):

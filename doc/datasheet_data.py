@@ -8,7 +8,7 @@ import math
 import os
 import sys
 
-from datasheet_common import ROOT, InputError, extracted, need, relative
+from datasheet_common import ROOT, InputError, bench_folder, extracted, need, relative
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_low"]
 MISMATCH_CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -84,7 +84,7 @@ def irr_corners(run, values, datadir):
     frequencies = None
     columns = {}
     for corner in CORNERS:
-        folder = os.path.join(run, "spec", "irr", corner)
+        folder = bench_folder(run, "irr", corner)
         positive = numbers(os.path.join(folder, "irr_pos.txt"), 5)
         negative = numbers(os.path.join(folder, "irr_neg.txt"), 5)
         if len(positive) != len(negative):
@@ -111,7 +111,7 @@ def irr_corners(run, values, datadir):
         handle.write("# frequency_hz " + " ".join(CORNERS) + "\n")
         for index, frequency in enumerate(frequencies):
             handle.write(f"{frequency:.6g} " + " ".join(f"{columns[c][index]:.4f}" for c in CORNERS) + "\n")
-    return one_netlist([os.path.join(run, "spec", "irr", corner) for corner in CORNERS])
+    return one_netlist([bench_folder(run, "irr", corner) for corner in CORNERS])
 
 
 def irr_mismatch(run, values, datadir):
@@ -124,7 +124,7 @@ def irr_mismatch(run, values, datadir):
             raise InputError(f"values.csv has no irr_mismatch sample at {corner}")
         for sample, value in samples:
             lines.append(f"{index} {sample} {value:.4f} {corner}")
-            folders.append(os.path.join(run, "spec", "irr", f"{corner}_sample_{sample}"))
+            folders.append(bench_folder(run, "irr", f"{corner} sample {sample}"))
     with open(os.path.join(datadir, "irr_mismatch.txt"), "w") as handle:
         handle.write("# corner_index sample irr_db corner\n" + "\n".join(lines) + "\n")
     return one_netlist(folders)

@@ -426,6 +426,14 @@ Data files in the project root
    runs left ``trim_*.txt`` in the project root. The benches now run ngspice
    from their run folder.
 
+Rows at a load in the datasheet table
+   ``make datasheet`` stopped at the first row run at a load value
+   (``tt cload=2p`` in values.csv), because its reader knew only corners
+   and samples. It now reads the parameters after the corner, finds their
+   run folders through one helper that the plot script shares, and the
+   table gains a column that says which corners and samples each row
+   covers.
+
 Section row at tt alone
    The locked row section_irr takes ten mismatch samples and names no
    corners, and signoff then runs its samples at tt alone. The section's
@@ -567,6 +575,12 @@ Model row over the band
    least values. It reads 0.21 dB at tt and 0.24 dB at ss_hot, and 0.34
    and 0.60 dB with the flipped sign (``signoff sim`` of the model bench,
    with and without ``tests/faults/model_lead.patch``).
+
+   The row holds tt and ss_hot. ``make model-sweep`` runs the model bench
+   at all five corners, and in its run of 2026-12-22 the same difference
+   read 0.303 dB at ss_cold, 0.146 at ff_cold and 0.259 at ss_hot_low, so
+   the 0.3 dB bound does not hold at ss_cold. The sweep prints that miss
+   and goes on, since it needs only the parameters.
 
 Fault that moves the model
    A degeneration resistor drawn at the wrong length in both views passes

@@ -337,7 +337,11 @@ until it is drawn.
      - serious risk
      - Open for the drawn macro, with the trade against IM3, noise and
        dynamic range.
-     - Not built yet (a power row at 45 C).
+     - The power row at 45 C is not built yet. Supply power against
+       temperature and supply at tt stands in the datasheet, from the
+       tone bench's ``signoff sim`` on 2026-12-22 at five temperatures
+       and three supplies (2.02 mW at 45 C and 1.80 V, extracted
+       section).
    * - 28
      - At ff, 1.98 V, 85 C with high passives, section 1's output common
        mode sits 50.8 mV above vcm, and the startup row reads 90 us.

@@ -40,35 +40,35 @@ crossing ss_hot_low (see `doc/crossings.rst`) is shown. Mismatch rows take
 ten fixed-seed samples at each of the first four corners, and ss_hot_low
 runs without mismatch.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| IRR of a 2 MHz tone, transient, after trim | at least 25 dB | 36.3 dB | ss_hot_low |
-| Passband gain at 2 MHz | -1.5 to 1.5 dB | -0.48 to +0.90 dB | ss_hot_low, ff_cold |
-| Least IRR, 1.5 to 2.5 MHz | at least 25 dB | 30.2 dB | ss_hot_low |
-| Least IRR, 1.5 to 2.5 MHz, mismatch | at least 25 dB | 30.2 dB | ss_hot, sample 5 |
-| Stretch: the same, at least 30 dB | at least 30 dB | 30.2 dB (met at its four corners) | ss_hot, sample 5 |
-| Centre frequency error after trim | at most 3 % | 0.96 % | tt |
-| Trim reach past 2 MHz | at least 0 % | 6.9 % | ff_cold |
-| In-band IM3, 1.9 and 2.1 MHz, 150 mVpp each | at most -40 dBc | -41.7 dBc | ss_cold |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 80 uVrms | 74.9 uVrms | ss_hot |
-| Supply power | at most 2 mW | 1.94 mW | tt |
-| Stretch: dynamic range | at least 60 dB | 59.8 dB (missed) | ss_cold |
-| CMFB phase margin | at least 55 deg | 62.9 deg | ff_cold |
-| Start-up after the supply ramp | at most 50 us | 0.5 us | ss_cold |
-| Model against transistors, IRR at 2 MHz | at most 2 dB | 0.002 dB | tt |
-| One section alone, least IRR, mismatch at tt | at least 8.34 dB | 10.2 dB | tt, sample 3 |
+| Row | Limit | Worst | Where | Covers |
+|---|---|---|---|---|
+| IRR of a 2 MHz tone, transient, after trim | at least 25 dB | 36.3 dB | ss_hot_low | five corners |
+| Passband gain at 2 MHz | -1.5 to 1.5 dB | -0.48 to +0.90 dB | ss_hot_low, ff_cold | five corners |
+| Least IRR, 1.5 to 2.5 MHz | at least 25 dB | 30.2 dB | ss_hot_low | five corners |
+| Least IRR, 1.5 to 2.5 MHz, mismatch | at least 25 dB | 30.2 dB | ss_hot, sample 5 | ten samples at each of the first four |
+| Stretch: the same, at least 30 dB | at least 30 dB | 30.2 dB (met) | ss_hot, sample 5 | ten samples at each of the first four |
+| Centre frequency error after trim | at most 3 % | 0.96 % | tt | five corners |
+| Trim reach past 2 MHz | at least 0 % | 6.9 % | ff_cold | five corners |
+| In-band IM3, 1.9 and 2.1 MHz, 150 mVpp each | at most -40 dBc | -41.7 dBc | ss_cold | five corners |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 80 uVrms | 74.9 uVrms | ss_hot | five corners |
+| Supply power | at most 2 mW | 1.94 mW | tt | tt |
+| Stretch: dynamic range | at least 60 dB | 59.8 dB (missed) | ss_cold | five corners |
+| CMFB phase margin | at least 55 deg | 62.9 deg | ff_cold | five corners |
+| Start-up after the supply ramp | at most 50 us | 0.5 us | ss_cold | five corners |
+| Model against transistors, IRR at 2 MHz | at most 2 dB | 0.002 dB | tt | tt |
+| One section alone, least IRR, mismatch at tt | at least 8.34 dB | 10.2 dB | tt, sample 3 | ten samples at tt |
 
 The project adds rows of its own to the same runs:
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| One section alone, least IRR, mismatch at every corner | at least 8.34 dB | 10.1 dB | ss_cold, sample 6 |
-| Uncancelled I-to-Q coupling of the array, codes 0, 3, 12 and 31 | at most 25 fF | 5.1 fF | extraction, typical MIM |
-| Trim reach with 2 pF on each output | at least 0 % | 4.4 % | ss_hot |
-| Least IRR with 2 pF on each output | at least 25 dB | 30.1 dB | ss_hot |
-| Passband gain with 2 pF on each output | -1.5 to 1.5 dB | -0.53 to +0.83 dB | ss_hot_low, ff_cold |
-| Output common mode against vcm after start-up | at most 40 mV | 25.5 mV | ss_cold |
-| Model against transistors over the band, I and Q apart | at most 0.3 dB | 0.24 dB | ss_hot |
+| Row | Limit | Worst | Where | Covers |
+|---|---|---|---|---|
+| One section alone, least IRR, mismatch at every corner | at least 8.34 dB | 10.1 dB | ss_cold, sample 6 | ten samples at each of the first four |
+| Uncancelled I-to-Q coupling of the array, codes 0, 3, 12 and 31 | at most 25 fF | 5.1 fF | code 0 | the extraction, MIM at typical |
+| Trim reach with 2 pF on each output | at least 0 % | 4.4 % | ss_hot | five corners |
+| Least IRR with 2 pF on each output | at least 25 dB | 30.1 dB | ss_hot | five corners |
+| Passband gain with 2 pF on each output | -1.5 to 1.5 dB | -0.53 to +0.83 dB | ss_hot_low, ff_cold | five corners |
+| Output common mode against vcm after start-up | at most 40 mV | 25.5 mV | ss_cold | five corners |
+| Model against transistors over the band, I and Q apart | at most 0.3 dB | 0.24 dB | ss_hot | tt and ss_hot |
 
 The drawn section passes the kit's DRC (Magic and KLayout) with no error
 and matches its schematic in LVS (`signoff/complex_section.toml` in the
@@ -79,8 +79,9 @@ sqrt(2) larger (106 uVrms at ss_hot).
 The 30 dB stretch row runs its mismatch at the four corners of its
 limits, where it is met with 0.2 dB to spare. At the crossing ss_hot_low,
 which holds every other row, the least of the ten samples is 29.97 dB
-(sample 4, one of ten under 30 dB, in `signoff sim signoff/invif.toml irr
---corner ss_hot_low --samples 10` on 2026-12-22), so the stretch row is
+(sample 4, one of ten under 30 dB, extracted section, in `signoff sim
+signoff/invif.toml irr --corner ss_hot_low --samples 10` on 2026-12-22),
+so the stretch row is
 not met at every corner. The dynamic range row misses by 0.23 dB at
 ss_cold, where the outputs sit about 26 mV below vcm. Both stretch rows are printed and gate nothing, and
 `doc/design_notes.rst` (Stretch IRR row) gives what each step towards
