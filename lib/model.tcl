@@ -322,3 +322,69 @@ proc model::point_error_db {model transistors fmin fmax} {
     }
     return $worst
 }
+
+# Mismatch draws
+
+# One standard normal value (Box-Muller), from two calls of rand()
+proc model::gauss {} {
+    set u [expr {1.0 - rand()}]
+    set v [expr {rand()}]
+    return [expr {sqrt(-2.0 * log($u)) * cos(2 * acos(-1) * $v)}]
+}
+
+# Spread of a pair's two node capacitances, from matched lists of their
+# relative deviations with the means taken out. The differential part
+# (p + n)/2 moves the capacitance that the differential response sees. The
+# common part (p - n)/2 is a current that enters both nodes alike, which
+# reads as opposite changes of cp and cn. Returns each part's one sigma,
+# the correlation of the two parts, and that of p and n.
+proc model::pair_spreads {p n} {
+    set what "model::pair_spreads"
+    set p [measure::numbers $p "$what: p"]
+    set n [measure::numbers $n "$what: n"]
+    if {[llength $p] != [llength $n]} {
+        error "$what: [llength $p] p deviations against [llength $n] n deviations"
+    }
+    if {[llength $p] < 2} {
+        error "$what: [llength $p] deviations are too few for a spread"
+    }
+
+    set sums [dict create dd 0.0 cc 0.0 dc 0.0 pp 0.0 nn 0.0 pn 0.0]
+    foreach a $p b $n {
+        set d [expr {($a + $b) / 2.0}]
+        set c [expr {($a - $b) / 2.0}]
+        foreach {name x y} [list dd $d $d cc $c $c dc $d $c pp $a $a nn $b $b pn $a $b] {
+            dict set sums $name [expr {[dict get $sums $name] + $x * $y}]
+        }
+    }
+    dict with sums {}
+    if {$dd <= 0.0 || $cc <= 0.0} {
+        error "$what: the deviations show no differential or no common spread"
+    }
+    set count [llength $p]
+    return [dict create \
+        differential [expr {sqrt($dd / $count)}] \
+        common [expr {sqrt($cc / $count)}] \
+        correlation [expr {$dc / sqrt($dd * $cc)}] \
+        correlation_pn [expr {$pn / sqrt($pp * $nn)}]]
+}
+
+# One draw of a pair's relative deviations {p n} with the spreads that
+# model::pair_spreads gives. It takes exactly two values of model::gauss.
+proc model::pair_draw {spreads} {
+    set what "model::pair_draw"
+    foreach name {differential common correlation} {
+        if {![dict exists $spreads $name]} {
+            error "$what: no $name spread"
+        }
+        set $name [measure::number [dict get $spreads $name] "$what: $name"]
+    }
+    if {$differential < 0.0 || $common < 0.0 || abs($correlation) > 1.0} {
+        error "$what: spreads $differential and $common with correlation $correlation cannot be drawn"
+    }
+    set first [model::gauss]
+    set second [model::gauss]
+    set d [expr {$differential * $first}]
+    set c [expr {$common * ($correlation * $first + sqrt(1.0 - $correlation * $correlation) * $second)}]
+    return [list [expr {$d + $c}] [expr {$d - $c}]]
+}

@@ -23,15 +23,16 @@ $(MODEL_DIR)/invif_tb: $(MODEL_SOURCES) $(MODEL_MAKEFILE)
 # doc/model_sweep.rst records the run.
 SWEEP_DIR := build/model_sweep
 SWEEP_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low
+SWEEP_JOBS ?= 4
 
 # signoff sim exits non-zero where a row misses, and it judges model_band
 # at every corner it runs, so a miss outside the row's corners is printed
 # and the sweep goes on. A run that failed leaves no parameters, which the
 # sweep script refuses.
 model-sweep: netlists layout model gnuplot
-	$(SIGNOFF) sim signoff/invif.toml model model_codes --corner $(SWEEP_CORNERS) -j 4 --out $(SWEEP_DIR)/corners || \
+	$(SIGNOFF) sim signoff/invif.toml model model_codes --corner $(SWEEP_CORNERS) -j $(SWEEP_JOBS) --out $(SWEEP_DIR)/corners || \
 	  echo "model-sweep: signoff sim reported a missed row or a failed run above"
-	$(SIGNOFF) sim model/sweep.toml model --corner ss_hot -j 4 --out $(SWEEP_DIR)/samples || \
+	$(SIGNOFF) sim model/sweep.toml model --corner ss_hot -j $(SWEEP_JOBS) --out $(SWEEP_DIR)/samples || \
 	  echo "model-sweep: signoff sim reported a missed row or a failed run above"
 	$(TCLSH) model/sweep.tcl $(SWEEP_DIR)
 	gnuplot -e "datadir='$(SWEEP_DIR)'; output='doc/model_trim.png'" doc/model_trim.gp

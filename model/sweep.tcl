@@ -77,12 +77,6 @@ proc at_code {params codes from to} {
     return $params
 }
 
-proc gauss {} {
-    set u [expr {1.0 - rand()}]
-    set v [expr {rand()}]
-    return [expr {sqrt(-2.0 * log($u)) * cos(2 * acos(-1) * $v)}]
-}
-
 proc stats {values} {
     set sorted [lsort -real $values]
     set count [llength $sorted]
@@ -169,7 +163,7 @@ for {set sample 1} {$sample <= 10} {incr sample} {
             dict lappend shifts phase_$unit [expr {[dict get $params $integrator.$unit.phase_deg] - [dict get $reference $integrator.$unit.phase_deg]}]
         }
         foreach side {cp cn} {
-            dict lappend shifts c [expr {[dict get $params $integrator.$side] / [dict get $reference $integrator.$side] - 1}]
+            dict lappend shifts $side [expr {[dict get $params $integrator.$side] / [dict get $reference $integrator.$side] - 1}]
         }
         dict lappend shifts go [expr {[dict get $params $integrator.gi.go] / [dict get $reference $integrator.gi.go] - 1}]
     }
@@ -190,6 +184,20 @@ dict for {name list} $deviations {
     }
     dict set spreads $name [expr {sqrt($sum / [llength $list])}]
 }
+
+# Node capacitance in two parts
+#
+# On the ten samples at ss_hot (signoff sim of the model bench with
+# --samples 10, 2026-12-22) each node's cp and cn deviations correlated at
+# -0.999: a common part of 0.53 %, which the differential response does
+# not see, and a differential part of 0.014 %. Drawn apart with one pooled
+# spread they put the least draws too low, so each part is drawn with its
+# own spread and the samples' correlation between the two.
+set node_spreads [model::pair_spreads [dict get $deviations cp] [dict get $deviations cn]]
+dict for {name value} $node_spreads {
+    dict set spreads c_$name $value
+}
+
 set handle [open [file join $folder spreads.txt] w]
 dict for {name sigma} $spreads {
     puts $handle [format "%s %.6g" $name $sigma]
@@ -240,12 +248,12 @@ foreach corner $corners {
                     set kind gc1
                     set share [expr {sqrt(2.0)}]
                 }
-                dict set params $integrator.$unit.gm [expr {[dict get $base $integrator.$unit.gm] * (1 + $share * [dict get $spreads gm_$kind] * [gauss])}]
-                dict set params $integrator.$unit.phase_deg [expr {[dict get $base $integrator.$unit.phase_deg] + $share * [dict get $spreads phase_$kind] * [gauss]}]
-                dict set params $integrator.$unit.go [expr {max(0.0, [dict get $base $integrator.$unit.go] * (1 + sqrt(3.0) * [dict get $spreads go] * [gauss]))}]
+                dict set params $integrator.$unit.gm [expr {[dict get $base $integrator.$unit.gm] * (1 + $share * [dict get $spreads gm_$kind] * [model::gauss])}]
+                dict set params $integrator.$unit.phase_deg [expr {[dict get $base $integrator.$unit.phase_deg] + $share * [dict get $spreads phase_$kind] * [model::gauss]}]
+                dict set params $integrator.$unit.go [expr {max(0.0, [dict get $base $integrator.$unit.go] * (1 + sqrt(3.0) * [dict get $spreads go] * [model::gauss]))}]
             }
-            foreach side {cp cn} {
-                dict set params $integrator.$side [expr {[dict get $base $integrator.$side] * (1 + [dict get $spreads c] * [gauss])}]
+            foreach side {cp cn} deviation [model::pair_draw $node_spreads] {
+                dict set params $integrator.$side [expr {[dict get $base $integrator.$side] * (1 + $deviation)}]
             }
         }
         set band [lindex [irr_of $params draw_${corner}] 0]
@@ -309,14 +317,14 @@ foreach row $sample_rows {
     }
     puts $handle "   * - $sample\n     - $code\n     - [format %.2f $at2]\n     - [format %.2f $measured2]\n     - [format %.2f $band]\n     - $measured"
 }
-puts $handle "\nSpreads (one sigma of the units and nodes about their own sample's mean): Gm of an input unit [format %.3f [expr {100 * [dict get $spreads gm_gi]}]] %, of a coupling pair [format %.3f [expr {100 * [dict get $spreads gm_gc1]}]] %, node capacitance [format %.3f [expr {100 * [dict get $spreads c]}]] %, excess phase [format %.3f [dict get $spreads phase_gi]] and [format %.3f [dict get $spreads phase_gc1]] degrees, output conductance [format %.2f [expr {100 * [dict get $spreads go]}]] %.\n"
+puts $handle "\nSpreads (one sigma of the units and nodes about their own sample's mean): Gm of an input unit [format %.3f [expr {100 * [dict get $spreads gm_gi]}]] %, of a coupling pair [format %.3f [expr {100 * [dict get $spreads gm_gc1]}]] %, node capacitance [format %.3f [expr {100 * [dict get $spreads c_differential]}]] % in its differential part (p + n)/2 and [format %.3f [expr {100 * [dict get $spreads c_common]}]] % in its common part (p - n)/2, which the model does not see (the parts correlate at [format %.2f [dict get $spreads c_correlation]], so p and n at [format %.4f [dict get $spreads c_correlation_pn]]), excess phase [format %.3f [dict get $spreads phase_gi]] and [format %.3f [dict get $spreads phase_gc1]] degrees, output conductance [format %.2f [expr {100 * [dict get $spreads go]}]] %.\n"
 puts $handle "Sample $worst_sample is the worst. Setting one group back to its nominal value gains this much least IRR:\n"
 puts $handle ".. list-table::\n   :header-rows: 1\n\n   * - Group set back\n     - Gain (dB)"
 foreach row $cost_rows {
     puts $handle "   * - [lindex $row 0]\n     - [format %+.2f [lindex $row 1]]"
 }
 puts $handle "\nIRR against unit mismatch\n~~~~~~~~~~~~~~~~~~~~~~~~~\n"
-puts $handle "$draws random draws at each corner with the spreads above (fixed seed), least IRR from 1.5 to 2.5 MHz.\n"
+puts $handle "$draws random draws at each corner with the spreads above (fixed seed), least IRR from 1.5 to 2.5 MHz. Each node's p and n capacitance is drawn as a differential and a common part with the spreads and correlation of the samples. The records up to that of 2026-12-22 16:18 UTC drew p and n apart, each with one pooled spread, which put the least draws too low (design notes, Node capacitance in two parts).\n"
 puts $handle ".. list-table::\n   :header-rows: 1\n\n   * - Corner\n     - Least (dB)\n     - Tenth percentile (dB)\n     - Median (dB)\n     - Below 25 dB\n     - Below 30 dB"
 foreach row $draw_rows {
     lassign $row corner least tenth median below25 below30
