@@ -613,6 +613,23 @@ Spreads taken about zero
    The least of 100 draws at ss_hot (28.5 dB) then sits beside the
    transistors' worst sample (28.6 dB).
 
+Node capacitance in two parts
+   The sweep drew each node's cp and cn apart, each with the spread of
+   both pooled (0.59 %). On the ten samples at ss_hot the two move in
+   opposite senses and correlate at -0.999. In the sign of the admittance
+   runs that is a current entering both nodes alike, a common part of
+   0.53 % that the model never sees, since it takes only cp + cn. The
+   differential part, which sets the pair's capacitance, spreads by only
+   0.0135 %. The sweep now draws the two parts with their own spreads and
+   the samples' correlation between them (0.15), from the same fixed seed
+   and with the same two normal values per node, so every unit's draw is
+   unchanged. We ran the former sweep.tcl and the new one on the run
+   folders of ``make model-sweep`` of 2026-12-22 17:44 UTC. The least of
+   100 draws went from 30.21 to 30.48 dB at tt, 29.54 to 29.75 dB at
+   ss_hot, 29.78 to 30.25 dB at ss_cold, 29.87 to 30.46 dB at ff_cold and
+   29.28 to 29.33 dB at ss_hot_low. At ss_hot 7 draws of 100 now lie
+   below 30 dB, against 27 before.
+
 
 Stretch IRR row
 ---------------

@@ -190,7 +190,7 @@ dict for {name list} $deviations {
 # On the ten samples at ss_hot (signoff sim of the model bench with
 # --samples 10, 2026-12-22) each node's cp and cn deviations correlated at
 # -0.999: a common part of 0.53 %, which the differential response does
-# not see, and a differential part of 0.014 %. Drawn apart with one pooled
+# not see, and a differential part of 0.0135 %. Drawn apart with one pooled
 # spread they put the least draws too low, so each part is drawn with its
 # own spread and the samples' correlation between the two.
 set node_spreads [model::pair_spreads [dict get $deviations cp] [dict get $deviations cn]]
@@ -317,7 +317,7 @@ foreach row $sample_rows {
     }
     puts $handle "   * - $sample\n     - $code\n     - [format %.2f $at2]\n     - [format %.2f $measured2]\n     - [format %.2f $band]\n     - $measured"
 }
-puts $handle "\nSpreads (one sigma of the units and nodes about their own sample's mean): Gm of an input unit [format %.3f [expr {100 * [dict get $spreads gm_gi]}]] %, of a coupling pair [format %.3f [expr {100 * [dict get $spreads gm_gc1]}]] %, node capacitance [format %.3f [expr {100 * [dict get $spreads c_differential]}]] % in its differential part (p + n)/2 and [format %.3f [expr {100 * [dict get $spreads c_common]}]] % in its common part (p - n)/2, which the model does not see (the parts correlate at [format %.2f [dict get $spreads c_correlation]], so p and n at [format %.4f [dict get $spreads c_correlation_pn]]), excess phase [format %.3f [dict get $spreads phase_gi]] and [format %.3f [dict get $spreads phase_gc1]] degrees, output conductance [format %.2f [expr {100 * [dict get $spreads go]}]] %.\n"
+puts $handle "\nSpreads (one sigma of the units and nodes about their own sample's mean): Gm of an input unit [format %.3f [expr {100 * [dict get $spreads gm_gi]}]] %, of a coupling pair [format %.3f [expr {100 * [dict get $spreads gm_gc1]}]] %, node capacitance [format %.4f [expr {100 * [dict get $spreads c_differential]}]] % in its differential part (p + n)/2 and [format %.3f [expr {100 * [dict get $spreads c_common]}]] % in its common part (p - n)/2, which the model does not see (the parts correlate at [format %.2f [dict get $spreads c_correlation]], so p and n at [format %.4f [dict get $spreads c_correlation_pn]]), excess phase [format %.3f [dict get $spreads phase_gi]] and [format %.3f [dict get $spreads phase_gc1]] degrees, output conductance [format %.2f [expr {100 * [dict get $spreads go]}]] %.\n"
 puts $handle "Sample $worst_sample is the worst. Setting one group back to its nominal value gains this much least IRR:\n"
 puts $handle ".. list-table::\n   :header-rows: 1\n\n   * - Group set back\n     - Gain (dB)"
 foreach row $cost_rows {

@@ -67,25 +67,25 @@ proc draws {spreads count seed} {
     return [model::pair_spreads $p $n]
 }
 
-# Spreads of the ss_hot samples of 2026-12-22: differential 0.014 %,
-# common 0.53 %, parts correlated at 0.15, so p and n at -0.99864.
+# Spreads of the ss_hot samples of 2026-12-22: differential 0.0135 %,
+# common 0.534 %, parts correlated at 0.15, so p and n at -0.99875.
 # Over 20000 draws a spread is within 2 % and the p-n correlation within
 # 2e-4, about four sigma of each.
-set samples {differential 1.4e-4 common 5.3e-3 correlation 0.15}
+set samples {differential 1.35e-4 common 5.34e-3 correlation 0.15}
 
 test model_draw-2.1 {drawn differential spread} -body {
     set drawn [draws $samples 20000 20261222]
-    expr {[dict get $drawn differential] / 1.4e-4}
+    expr {[dict get $drawn differential] / 1.35e-4}
 } -match near -result {1.0 0.02}
 
 test model_draw-2.2 {drawn common spread} -body {
     set drawn [draws $samples 20000 20261222]
-    expr {[dict get $drawn common] / 5.3e-3}
+    expr {[dict get $drawn common] / 5.34e-3}
 } -match near -result {1.0 0.02}
 
 test model_draw-2.3 {drawn p and n correlate as the samples} -body {
     dict get [draws $samples 20000 20261222] correlation_pn
-} -match near -result {-0.99864 2e-4}
+} -match near -result {-0.99875 2e-4}
 
 test model_draw-2.4 {the parts' correlation keeps its sign} -body {
     set spreads {differential 1e-3 common 2e-3 correlation 0.5}
