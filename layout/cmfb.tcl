@@ -3,29 +3,31 @@
 namespace eval cmfb {
     # Device sizes in um. A transistor's w is one finger, so the schematic W
     # is w * nf. A resistor is drawn as straight segments, so its L is l * segments.
+    # RD is drawn in RC's own 23.2 um segments, so that it stays twice RC with
+    # the contact heads counted.
     variable size {
-        ma1 {kind nfet w 2    l 1    nf 1}
-        ma2 {kind nfet w 2    l 1    nf 1}
-        mb1 {kind nfet w 2    l 1    nf 1}
-        mb2 {kind nfet w 2    l 1    nf 1}
+        ma1 {kind nfet w 4    l 4    nf 2}
+        ma2 {kind nfet w 4    l 4    nf 2}
+        mb1 {kind nfet w 4    l 4    nf 2}
+        mb2 {kind nfet w 4    l 4    nf 2}
         mta {kind nfet w 3    l 1    nf 1}
         mtb {kind nfet w 3    l 1    nf 1}
         mna {kind nfet w 6    l 1    nf 2}
         mnb {kind nfet w 6    l 1    nf 2}
-        mpx {kind pfet w 8    l 1    nf 1}
-        mpa {kind pfet w 8    l 1    nf 1}
-        mpb {kind pfet w 8    l 1    nf 1}
-        mpd {kind pfet w 5.33 l 0.5  nf 1}
+        mpx {kind pfet w 8    l 2    nf 2}
+        mpa {kind pfet w 8    l 2    nf 2}
+        mpb {kind pfet w 8    l 2    nf 2}
+        mpd {kind pfet w 8    l 0.5  nf 1}
         rl  {kind res_high_po_1p41 w 1.41 l 21.6 segments 4}
-        rd  {kind res_high_po_0p69 w 0.69 l 26   segments 8}
+        rd  {kind res_high_po_0p69 w 0.69 l 23.2 segments 6}
     }
 
     # Nets on the source/drain stripes, left to right, and on the gate
     variable stripes {
-        ma2 {fa sa}   ma1 {fx sa}   mta {sa vss}
-        mtb {vss sb}  mb1 {sb fx}   mb2 {sb fa}
+        ma2 {sa fa sa}  ma1 {sa fx sa}  mta {sa vss}
+        mtb {vss sb}    mb1 {sb fx sb}  mb2 {sb fa sb}
         mna {vss fb vss}  mnb {vss vcmfb vss}
-        mpx {fx vdd}  mpa {fa vdd}  mpb {fb vdd}  mpd {vcmfb cd}
+        mpx {vdd fx vdd}  mpa {vdd fa vdd}  mpb {vdd fb vdd}  mpd {vcmfb cd}
     }
     variable gates {
         ma2 vcm  ma1 outp  mta vbn  mtb vbn  mb1 outn  mb2 vcm
@@ -232,6 +234,16 @@ proc cmfb::wire_mos {name} {
     }
 }
 
+# First gap in the nfet row at or right of x
+proc cmfb::gap_after {gaps x} {
+    foreach gap $gaps {
+        if {$gap >= $x} {
+            return $gap
+        }
+    }
+    error "cmfb: no gap in the nfet row right of $x"
+}
+
 proc cmfb::segment_x {name k} {
     set pitch [expr {[param $name w] + 0.48}]
     set count [param $name segments]
@@ -280,15 +292,18 @@ proc draw_cmfb {} {
     set snap_before [snap]
     snap internal
 
-    # nfet row on the vss strap
+    # nfet row on the vss strap, noting the gaps between the devices
     set x 4.0
     set ntop 0.0
+    set gaps {}
     foreach name $cmfb::nrow {
         lassign [cmfb::place $name [expr {$x + $margin}] 4.0] ox1 oy1 ox2 oy2
+        lappend gaps [expr {$ox2 + 0.5}]
         set x [expr {$ox2 + 1.0}]
         set ntop [expr {max($ntop, $oy2)}]
     }
     set nright [expr {$x - 1.0}]
+    set gaps [lrange $gaps 0 end-1]
 
     # channel tracks
     set base [cmfb::grid [expr {$ntop + 0.9}]]
@@ -307,16 +322,29 @@ proc draw_cmfb {} {
         set ring_top [expr {max($ring_top, $oy2 - $margin)}]
     }
 
+    # RD next to the diode, then RL, both above the channel. The wider input
+    # pairs left no room for them at the end of the nfet row, and the tile can
+    # grow upwards within the units' height. Each resistor sits over a gap in
+    # the nfet row, where its ring drops to the vss strap.
+    set right $nright
+    set ties [dict create]
+    foreach name {rd rl} {
+        set gap [cmfb::gap_after $gaps [expr {$x + 1.0}]]
+        set left [expr {max($x, $gap - 2.5)}]
+        lassign [cmfb::place $name [expr {$left + $margin}] [expr {$channel_top + 1.0}]] ox1 oy1 ox2 oy2
+        if {$gap > $ox2 - 1.0} {
+            error "cmfb: $name does not reach the nfet row gap at $gap"
+        }
+        dict set ties $name $gap
+        set x [expr {$ox2 + 1.5}]
+        set right [expr {max($right, $ox2)}]
+        set ring_top [expr {max($ring_top, $oy2 - $margin)}]
+    }
+    set width [cmfb::grid [expr {$right + 0.5}]]
+
     set y_cd [cmfb::grid [expr {$ring_top + 0.7}]]
     set cmfb::top_strap [cmfb::grid [expr {$y_cd + 0.7}]]
     set height [expr {$cmfb::top_strap + $strap}]
-
-    # load resistor, then the diode's degeneration resistor up to the cd wire
-    lassign [cmfb::place rl [expr {$nright + 1.5 + $margin}] 4.0] ox1 oy1 ox2 oy2
-    # The generator's ring lies 2.645 um beyond each end of the resistor body
-    set rd_height [expr {2 * ([cmfb::param rd l] / 2.0 + 2.645)}]
-    lassign [cmfb::place rd [expr {$ox2 + 1.5 + $margin}] [expr {$y_cd - 0.4 - $rd_height}]] ox1 oy1 ox2 oy2
-    set width [cmfb::grid [expr {$ox2 + 0.5}]]
 
     # supply straps
     cmfb::rect metal2 0 0 $width $strap
@@ -328,7 +356,7 @@ proc draw_cmfb {} {
 
     # resistor rings to vss
     foreach name {rl rd} {
-        set x [cmfb::get $name cx]
+        set x [dict get $ties $name]
         set ring [expr {[cmfb::get $name cy] - [cmfb::get $name ring_y]}]
         cmfb::via $x $ring
         cmfb::vertical $x [expr {$strap - 0.1}] $ring

@@ -6,17 +6,22 @@ S {}
 E {}
 T {MPA diode takes the vcm-side drains. MPX is its dummy on the output
 side, so both sides see the same drain voltage and we get no
-systematic offset.} 120 -920 0 0 0.3 0.3 {}
+systematic offset. W=16 L=2 for matching, because the MPB/MPA
+mismatch sets most of each integrator's own common-mode error.} 120 -920 0 0 0.3 0.3 {}
 T {Differential-difference pairs
-MA1/MA2 and MB1/MB2 each compare one output with vcm. W=2 L=1 keeps
-their gm low, for a loop unity gain near 1 MHz on 16 pF nodes.} 120 -140 0 0 0.3 0.3 {}
+MA1/MA2 and MB1/MB2 each compare one output with vcm. W/L = 2 keeps
+their gm low, for a loop unity gain near 1 MHz on 16 pF nodes.
+W=8 L=4 gives them sixteen times the gate area of W=2 L=1 for a
+lower offset at the same gm in weak inversion.} 120 -140 0 0 0.3 0.3 {}
 T {Tails MTA/MTB, 2.5 uA each} 980 -140 0 0 0.3 0.3 {}
 T {Fold MPB, MNA, MNB
 vcmfb sits too low (pfet Vsg near 1.2 V) to take the pairs'
 drains directly, so we fold the error current down.} 1160 -920 0 0 0.3 0.3 {}
-T {Degenerated diode MPD, RD 208 um
-Mirrors 1:3 into each controlled load, with the
-same source-resistor drop as the loads.} 1760 -700 0 0 0.3 0.3 {}
+T {Degenerated diode MPD, RD 139.2 um
+One finger of MC over twice RC, so it mirrors 1:2 into
+each controlled load with the same source-resistor drop.
+The lower loop gain keeps the phase margin, and MC's
+smaller share lifts vcmfb off MNB's triode edge at ss_cold.} 1760 -700 0 0 0.3 0.3 {}
 N 120 -720 200 -720 {lab=vdd}
 N 200 -720 480 -720 {lab=vdd}
 N 480 -720 1320 -720 {lab=vdd}
@@ -127,9 +132,9 @@ C {lab_pin.sym} 1600 -600 0 0 {name=l31 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 1690 -540 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1600 -480 0 1 {name=l33 sig_type=std_logic lab=vcmfb}
 C {sky130_fd_pr/nfet_01v8.sym} 180 -380 0 0 {name=MA1
-W=2
-L=1
-nf=1
+W=8
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,9 +146,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -380 0 1 {name=MA2
-W=2
-L=1
-nf=1
+W=8
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -155,9 +160,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -380 0 1 {name=MB1
-W=2
-L=1
-nf=1
+W=8
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -169,9 +174,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 740 -380 0 0 {name=MB2
-W=2
-L=1
-nf=1
+W=8
+L=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -211,9 +216,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 460 -540 0 0 {name=MPA
-W=8
-L=1
-nf=1
+W=16
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -225,9 +230,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 180 -540 0 0 {name=MPX
-W=8
-L=1
-nf=1
+W=16
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -239,9 +244,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -540 0 0 {name=MPB
-W=8
-L=1
-nf=1
+W=16
+L=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -281,7 +286,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1580 -540 0 0 {name=MPD
-W=5.33
+W=8
 L=0.5
 nf=1
 mult=1
@@ -296,7 +301,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1600 -660 2 0 {name=RD
 W=0.69
-L=208
+L=139.2
 model=res_high_po
 spiceprefix=X
 mult=1}
