@@ -10,9 +10,10 @@ namespace eval startup {
     variable vectors {idd vcm cm_i1 cm_q1 cm_i2 cm_q2 cm_i3 cm_q3 dm_i1 dm_q1 dm_i2 dm_q2 dm_i3 dm_q3}
 
     # Supply current of the whole filter at 27 C with nominal resistors:
-    # 18 units of 53 uA, 6 cmfb of 2 core currents, bias 4 core currents and
-    # the start-up leg, with a core current of 5.4 uA.
-    variable idd_design 1.04e-3
+    # 18 units of 53 uA, 6 cmfb of 2 core currents, and in bias_gen the core,
+    # vcm, the vbp servo's replica and amplifier (6.2 core currents) and the
+    # start-up leg, with a core current of 5.4 uA.
+    variable idd_design 1.06e-3
     variable idd_window 0.25
 
     # res_high_po sheet resistance by corner, and its temperature coefficient

@@ -27,10 +27,10 @@ proc every {value} {
     return $result
 }
 
-# a healthy filter at tt: 1.04 mA, vcm 1.06 V, outputs at vcm
+# a healthy filter at tt: 1.06 mA, vcm 1.06 V, outputs at vcm
 proc healthy {} {
     set finals [every 1.06]
-    dict set finals idd 1.04e-3
+    dict set finals idd 1.06e-3
     foreach name {dm_i1 dm_q1 dm_i2 dm_q2 dm_i3 dm_q3} { dict set finals $name 0.0 }
     return $finals
 }
@@ -59,15 +59,15 @@ proc figure {output name} {
 
 test design-typical {designed current at tt is the design point} -body {
     startup::design_current 27 typ
-} -match near -result {1.04e-3 1e-9}
+} -match near -result {1.06e-3 1e-9}
 
 test design-ss-cold {slow cold with high resistors, from kT/R by hand} -body {
     startup::design_current -20 high
-} -match near -result {7.8954e-4 2e-8}
+} -match near -result {8.0472e-04 2e-8}
 
 test design-ff-cold {low resistors at -20 C give more current than at tt} -body {
     startup::design_current -20 low
-} -match near -result {1.0545e-3 2e-7}
+} -match near -result {1.0748e-03 2e-7}
 
 test design-unknown-corner {an unknown resistor corner fails} -body {
     startup::design_current 27 medium
@@ -120,7 +120,7 @@ test common-mode-offset {one output 60 mV below vcm reads the whole run} -body {
 
 test vcm-out-of-range {vcm at 1.3 V with outputs on it reads the whole run} -body {
     set finals [every 1.3]
-    dict set finals idd 1.04e-3
+    dict set finals idd 1.06e-3
     foreach name {dm_i1 dm_q1 dm_i2 dm_q2 dm_i3 dm_q3} { dict set finals $name 0.0 }
     dict get [startup::judge [table $finals [every 12.75e-6]] 27 typ] settle_us
 } -result 90.0

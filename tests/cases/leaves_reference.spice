@@ -16,19 +16,19 @@ XRC2 vdd cp2 vss sky130_fd_pr__res_high_po W=0.69 L=69.6 mult=1
 .ends
 
 .subckt cmfb outp outn vcm vcmfb vbn vdd vss
-XMA1 fx outp sa vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMA2 fa vcm sa vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB1 fx outn sb vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 fa vcm sb vss sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA1 fx outp sa vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMA2 fa vcm sa vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMB1 fx outn sb vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMB2 fa vcm sb vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMTA sa vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMTB sb vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPA fa fa vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMPX fx fx vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMPB fb fa vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMNA fb fb vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=14.9 ps=29.8
-XMNB vcmfb fb vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=14.9 ps=29.8
-XMPD vcmfb vcmfb cd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5.33 nf=1 ad=1.55 as=1.55 pd=11.2 ps=11.2
-XRD vdd cd vss sky130_fd_pr__res_high_po W=0.69 L=208 mult=1
+XMPA fa fa vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMPX fx fx vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMPB fb fa vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMNA fb fb vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMNB vcmfb fb vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMPD vcmfb vcmfb cd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRD vdd cd vss sky130_fd_pr__res_high_po W=0.69 L=139.2 mult=1
 .ends
 
 .subckt trim_cap top b0 b1 b2 b3 b4 vss
@@ -93,21 +93,63 @@ XS4 n4 b4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=9.1
 
 .subckt bias_gen vbn vbp vcm vdd vss
 * core
-XMN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMN2 pd vbn rb vss sky130_fd_pr__nfet_01v8 L=1 W=48 nf=4 ad=4.64 as=5.8 pd=32.6 ps=40.6
+XMN1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2 pd vbn rb vss sky130_fd_pr__nfet_01v8 L=1 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 XRB rb vss vss sky130_fd_pr__res_high_po W=1.41 L=62.5 mult=1
-XMP1 pd pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMP2 vbn pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMP1 pd pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP2 vbn pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * startup
-XMS1 su vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS1 su vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2 pd su vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS3 su vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-* vbp replica of the fixed load
-XMN3 vbp vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
-XMPR vbp vbp rr vdd sky130_fd_pr__pfet_01v8 L=1 W=22.86 nf=1 ad=6.63 as=6.63 pd=46.3 ps=46.3
-XRR vdd rr vss sky130_fd_pr__res_high_po W=0.69 L=84 mult=1
+XMS3 su vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * vcm replica of the input side
-XMP3 vcm pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMNV vcm vcm rv vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=2 ad=4.64 as=9.28 pd=34.3 ps=68.6
+XMP3 vcm pd vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNV vcm vcm rv vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16
 XRV rv vss vss sky130_fd_pr__res_high_po W=1.41 L=300 mult=1
+* cmfb at balance
+XMRT rt vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMRP1 ra vcm rt vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMRP2 ra vcm rt vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMRA ra ra vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMRB rf ra vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMRNA rf rf vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMRNB cref rf vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMRD cref cref rd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRRD1 rrd_1 vdd vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRD2 rrd_2 rrd_1 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRD3 rrd_3 rrd_2 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRD4 rrd_4 rrd_3 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRD5 rrd_5 rrd_4 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRD6 rd rrd_5 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+* a third of a unit's half
+XMN3 t3 vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRR11 rr1_1 s3 vss sky130_fd_pr__res_high_po W=2.85 L=59.2 mult=1
+XRR12 rr1_2 rr1_1 vss sky130_fd_pr__res_high_po W=2.85 L=59.2 mult=1
+XRR13 t3 rr1_2 vss sky130_fd_pr__res_high_po W=2.85 L=59.2 mult=1
+XMR1 x vcm s3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7
+XMRF x vbp f3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.33 nf=1 ad=3.866 as=3.866 pd=27.24 ps=27.24
+XRRF1 rrf_1 vdd vss sky130_fd_pr__res_high_po W=0.69 L=25 mult=1
+XRRF2 rrf_2 rrf_1 vss sky130_fd_pr__res_high_po W=0.69 L=25 mult=1
+XRRF3 f3 rrf_2 vss sky130_fd_pr__res_high_po W=0.69 L=25 mult=1
+XMRC x cref c3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5.33 nf=1 ad=1.546 as=1.546 pd=11.24 ps=11.24
+XRRC1 rrc_1 vdd vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRC2 rrc_2 rrc_1 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRC3 rrc_3 rrc_2 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRC4 rrc_4 rrc_3 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRC5 rrc_5 rrc_4 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRC6 rrc_6 rrc_5 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRC7 rrc_7 rrc_6 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRC8 rrc_8 rrc_7 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRRC9 c3 rrc_8 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
+XRX vcm x vss sky130_fd_pr__res_high_po W=0.35 L=215.4 mult=1
+* vbp servo amplifier
+XMOT os vbn vss vss sky130_fd_pr__nfet_01v8 L=2 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMO1 o1 x os vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO2 o2 vcm os vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOP1 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMOP2 o2 o2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMOP3 vbp o1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMOP4 om o2 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMON1 om om vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMON2 vbp om vss vss sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends
