@@ -294,6 +294,13 @@ proc bench::trim {} {
     return [dict get [bench::trim_choice] code]
 }
 
+# The picked code and its I-path phase, printed beside a bench's figures
+proc bench::trim_figures {choice} {
+    set lines [list [format "trim_code = %.6g" [dict get $choice code]] \
+        [format "trim_phase_deg = %.6g" [dict get $choice phase]]]
+    puts [join $lines \n]
+}
+
 # Centre frequency of the positive-sequence I response at each code, one
 # run with a sweep per code. Only the outputs are kept, and each sweep is
 # dropped once written, because many sweeps of every node of three

@@ -17,6 +17,5 @@ bench::figure reach_pct [measure::reach_pct $centre(code0) $centre(code31) $targ
 bench::figure fc_mhz [expr {$centre(trimmed) / 1e6}]
 bench::figure fc_code0_mhz [expr {$centre(code0) / 1e6}]
 bench::figure fc_code31_mhz [expr {$centre(code31) / 1e6}]
-bench::figure trim_code $code
+bench::trim_figures $choice
 bench::figure trim_crossed [dict get $choice crossed]
-bench::figure trim_phase_deg [dict get $choice phase]

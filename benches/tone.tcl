@@ -1,7 +1,8 @@
 # tone: 2 MHz quadrature tone in a transient, positive then negative sequence
 source [file join [file dirname [info script]] common.tcl]
 
-set code [bench::trim]
+set choice [bench::trim_choice]
+set code [dict get $choice code]
 
 # 150 mVpp differential, so 37.5 mV on each pin
 set half 0.0375
@@ -38,4 +39,4 @@ set irr_q [measure::db [expr {$amplitude(pos,vq) / $amplitude(neg,vq)}]]
 bench::figure irr_db [expr {min($irr_i, $irr_q)}]
 bench::figure gain_db [measure::db [expr {$amplitude(pos,vi) / $amplitude(pos,vx)}]]
 bench::figure power_mw [expr {$current * [bench::vdd] * 1e3}]
-bench::figure trim_code $code
+bench::trim_figures $choice

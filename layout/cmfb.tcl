@@ -6,10 +6,10 @@ namespace eval cmfb {
     # RD is drawn in RC's own 23.2 um segments, so that it stays twice RC with
     # the contact heads counted.
     variable size {
-        ma1 {kind nfet w 4    l 4    nf 2}
-        ma2 {kind nfet w 4    l 4    nf 2}
-        mb1 {kind nfet w 4    l 4    nf 2}
-        mb2 {kind nfet w 4    l 4    nf 2}
+        ma1 {kind nfet w 2    l 2    nf 2}
+        ma2 {kind nfet w 2    l 2    nf 2}
+        mb1 {kind nfet w 2    l 2    nf 2}
+        mb2 {kind nfet w 2    l 2    nf 2}
         mta {kind nfet w 3    l 1    nf 1}
         mtb {kind nfet w 3    l 1    nf 1}
         mna {kind nfet w 6    l 1    nf 2}

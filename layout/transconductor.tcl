@@ -8,7 +8,7 @@ namespace eval transconductor {
         fixed  {w 40   l 0.5 nf 4}
         cmfb   {w 16   l 0.5 nf 2}
         rdeg   {w 2.85 l 59.2}
-        rfixed {w 0.69 l 25}
+        rfixed {w 0.69 l 20}
         rcmfb  {w 0.69 l 69.6 segments 3}
     }
 

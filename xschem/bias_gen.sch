@@ -422,8 +422,8 @@ C {lab_pin.sym} 2080 100 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2010 40 0 0 {name=l103 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2130 40 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2060 -180 0 0 {name=MRP1
-W=8
-L=4
+W=4
+L=2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -440,8 +440,8 @@ C {lab_pin.sym} 2080 -120 0 1 {name=l106 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 2010 -180 0 0 {name=l107 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 2130 -180 0 1 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 -180 0 0 {name=MRP2
-W=8
-L=4
+W=4
+L=2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -684,7 +684,7 @@ C {lab_pin.sym} 3050 -560 0 0 {name=l170 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 3170 -560 0 1 {name=l171 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 3100 -1000 0 0 {name=RRF1
 W=0.69
-L=25
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -693,7 +693,7 @@ C {lab_pin.sym} 3100 -940 0 1 {name=l173 sig_type=std_logic lab=rrf_1}
 C {lab_pin.sym} 3050 -1000 0 0 {name=l174 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3220 -1000 0 0 {name=RRF2
 W=0.69
-L=25
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -702,7 +702,7 @@ C {lab_pin.sym} 3220 -940 0 1 {name=l176 sig_type=std_logic lab=rrf_2}
 C {lab_pin.sym} 3170 -1000 0 0 {name=l177 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 3340 -1000 0 0 {name=RRF3
 W=0.69
-L=25
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}

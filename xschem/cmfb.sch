@@ -11,8 +11,9 @@ mismatch sets most of each integrator's own common-mode error.} 120 -920 0 0 0.3
 T {Differential-difference pairs
 MA1/MA2 and MB1/MB2 each compare one output with vcm. W/L = 2 keeps
 their gm low, for a loop unity gain near 1 MHz on 16 pF nodes.
-W=8 L=4 gives them sixteen times the gate area of W=2 L=1 for a
-lower offset at the same gm in weak inversion.} 120 -140 0 0 0.3 0.3 {}
+W=4 L=2 gives them four times the gate area of W=2 L=1 at the same
+gm in weak inversion. Larger pairs bought nothing on the samples, whose
+own errors come from the pmos mirror.} 120 -140 0 0 0.3 0.3 {}
 T {Tails MTA/MTB, 2.5 uA each} 980 -140 0 0 0.3 0.3 {}
 T {Fold MPB, MNA, MNB
 vcmfb sits too low (pfet Vsg near 1.2 V) to take the pairs'
@@ -132,8 +133,8 @@ C {lab_pin.sym} 1600 -600 0 0 {name=l31 sig_type=std_logic lab=cd}
 C {lab_pin.sym} 1690 -540 0 1 {name=l32 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1600 -480 0 1 {name=l33 sig_type=std_logic lab=vcmfb}
 C {sky130_fd_pr/nfet_01v8.sym} 180 -380 0 0 {name=MA1
-W=8
-L=4
+W=4
+L=2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -146,8 +147,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 500 -380 0 1 {name=MA2
-W=8
-L=4
+W=4
+L=2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -160,8 +161,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -380 0 1 {name=MB1
-W=8
-L=4
+W=4
+L=2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -174,8 +175,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 740 -380 0 0 {name=MB2
-W=8
-L=4
+W=4
+L=2
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

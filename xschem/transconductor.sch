@@ -4,10 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Fixed loads MF1/MF2, RF 25 um (about 12 kohm)
-About 70% of the load current. The source resistors drop about 0.22 V
-and set the load noise near 4kT/R. Longer RF left the loads 60 mV of
-headroom at ss, 85 C, 1.62 V with low resistors.} 120 -900 0 0 0.3 0.3 {}
+T {Fixed loads MF1/MF2, RF 20 um (about 9.6 kohm)
+About 80% of the load current, set by the servo in bias_gen. The source
+resistors drop about 0.2 V and set the load noise near 4kT/R. At 25 um
+the loads kept 58 mV of headroom at ss, 85 C, 1.62 V with low resistors,
+and IM3 there fell to -38 dBc.} 120 -900 0 0 0.3 0.3 {}
 T {Controlled loads MC1/MC2, RC 69.6 um
 About 30% of the load current: the CMFB range} 760 -900 0 0 0.3 0.3 {}
 T {Input pair, weak inversion
@@ -203,13 +204,13 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 1080 -620 2 0 {name=RF1
 W=0.69
-L=25
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 200 -620 2 1 {name=RF2
 W=0.69
-L=25
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}

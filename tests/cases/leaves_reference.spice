@@ -7,8 +7,8 @@ XR2 sn tail vss sky130_fd_pr__res_high_po W=2.85 L=59.2 mult=1
 XMT tail vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=60 nf=6 ad=8.7 as=10.2 pd=70 ps=82 nrd=0 nrs=0
 XMF1 outp vbp fp1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=3.48 pd=23.5 ps=28.2
 XMF2 outn vbp fp2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=40 nf=4 ad=2.9 as=3.48 pd=23.5 ps=28.2
-XRF1 vdd fp1 vss sky130_fd_pr__res_high_po W=0.69 L=25 mult=1
-XRF2 vdd fp2 vss sky130_fd_pr__res_high_po W=0.69 L=25 mult=1
+XRF1 vdd fp1 vss sky130_fd_pr__res_high_po W=0.69 L=20 mult=1
+XRF2 vdd fp2 vss sky130_fd_pr__res_high_po W=0.69 L=20 mult=1
 XMC1 outp vcmfb cp1 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.3
 XMC2 outn vcmfb cp2 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=16 nf=2 ad=2.32 as=4.64 pd=17.2 ps=34.3
 XRC1 vdd cp1 vss sky130_fd_pr__res_high_po W=0.69 L=69.6 mult=1
@@ -16,10 +16,10 @@ XRC2 vdd cp2 vss sky130_fd_pr__res_high_po W=0.69 L=69.6 mult=1
 .ends
 
 .subckt cmfb outp outn vcm vcmfb vbn vdd vss
-XMA1 fx outp sa vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMA2 fa vcm sa vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMB1 fx outn sb vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMB2 fa vcm sb vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMA1 fx outp sa vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMA2 fa vcm sa vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMB1 fx outn sb vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMB2 fa vcm sb vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMTA sa vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMTB sb vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMPA fa fa vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
@@ -108,8 +108,8 @@ XMNV vcm vcm rv vss sky130_fd_pr__nfet_01v8 L=0.5 W=32 nf=2 ad=4.64 as=9.28 pd=3
 XRV rv vss vss sky130_fd_pr__res_high_po W=1.41 L=300 mult=1
 * cmfb at balance
 XMRT rt vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMRP1 ra vcm rt vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMRP2 ra vcm rt vss sky130_fd_pr__nfet_01v8 L=4 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMRP1 ra vcm rt vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMRP2 ra vcm rt vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMRA ra ra vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMRB rf ra vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMRNA rf rf vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
@@ -128,9 +128,9 @@ XRR12 rr1_2 rr1_1 vss sky130_fd_pr__res_high_po W=2.85 L=59.2 mult=1
 XRR13 t3 rr1_2 vss sky130_fd_pr__res_high_po W=2.85 L=59.2 mult=1
 XMR1 x vcm s3 vss sky130_fd_pr__nfet_01v8 L=0.5 W=100 nf=5 ad=17.4 as=17.4 pd=121.7 ps=121.7
 XMRF x vbp f3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=13.33 nf=1 ad=3.866 as=3.866 pd=27.24 ps=27.24
-XRRF1 rrf_1 vdd vss sky130_fd_pr__res_high_po W=0.69 L=25 mult=1
-XRRF2 rrf_2 rrf_1 vss sky130_fd_pr__res_high_po W=0.69 L=25 mult=1
-XRRF3 f3 rrf_2 vss sky130_fd_pr__res_high_po W=0.69 L=25 mult=1
+XRRF1 rrf_1 vdd vss sky130_fd_pr__res_high_po W=0.69 L=20 mult=1
+XRRF2 rrf_2 rrf_1 vss sky130_fd_pr__res_high_po W=0.69 L=20 mult=1
+XRRF3 f3 rrf_2 vss sky130_fd_pr__res_high_po W=0.69 L=20 mult=1
 XMRC x cref c3 vdd sky130_fd_pr__pfet_01v8 L=0.5 W=5.33 nf=1 ad=1.546 as=1.546 pd=11.24 ps=11.24
 XRRC1 rrc_1 vdd vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
 XRRC2 rrc_2 rrc_1 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
