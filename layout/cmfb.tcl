@@ -12,8 +12,8 @@ namespace eval cmfb {
         mb2 {kind nfet w 2    l 2    nf 2}
         mta {kind nfet w 3    l 1    nf 1}
         mtb {kind nfet w 3    l 1    nf 1}
-        mna {kind nfet w 6    l 1    nf 2}
-        mnb {kind nfet w 6    l 1    nf 2}
+        mna {kind nfet w 6    l 2    nf 4}
+        mnb {kind nfet w 6    l 2    nf 4}
         mpx {kind pfet w 8    l 2    nf 2}
         mpa {kind pfet w 8    l 2    nf 2}
         mpb {kind pfet w 8    l 2    nf 2}
@@ -26,7 +26,7 @@ namespace eval cmfb {
     variable stripes {
         ma2 {sa fa sa}  ma1 {sa fx sa}  mta {sa vss}
         mtb {vss sb}    mb1 {sb fx sb}  mb2 {sb fa sb}
-        mna {vss fb vss}  mnb {vss vcmfb vss}
+        mna {vss fb vss fb vss}  mnb {vss vcmfb vss vcmfb vss}
         mpx {vdd fx vdd}  mpa {vdd fa vdd}  mpb {vdd fb vdd}  mpd {vcmfb cd}
     }
     variable gates {

@@ -494,9 +494,9 @@ C {lab_pin.sym} 2280 -340 0 1 {name=l118 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 2210 -400 0 0 {name=l119 sig_type=std_logic lab=ra}
 C {lab_pin.sym} 2330 -400 0 1 {name=l120 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2460 -180 0 0 {name=MRNA
-W=12
-L=1
-nf=2
+W=24
+L=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -512,9 +512,9 @@ C {lab_pin.sym} 2480 -120 0 1 {name=l122 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2410 -180 0 0 {name=l123 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 2530 -180 0 1 {name=l124 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2660 -180 0 0 {name=MRNB
-W=12
-L=1
-nf=2
+W=24
+L=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

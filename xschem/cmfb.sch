@@ -17,7 +17,9 @@ own errors come from the pmos mirror.} 120 -140 0 0 0.3 0.3 {}
 T {Tails MTA/MTB, 2.5 uA each} 980 -140 0 0 0.3 0.3 {}
 T {Fold MPB, MNA, MNB
 vcmfb sits too low (pfet Vsg near 1.2 V) to take the pairs'
-drains directly, so we fold the error current down.} 1160 -920 0 0 0.3 0.3 {}
+drains directly, so we fold the error current down. MNA/MNB at
+W=24 L=2: their ratio set much of each integrator's own error, and at
+ss -20 C MNB's drain sits near 0.3 V, where L=1 lost 7 % to DIBL.} 1160 -920 0 0 0.3 0.3 {}
 T {Degenerated diode MPD, RD 139.2 um
 One finger of MC over twice RC, so it mirrors 1:2 into
 each controlled load with the same source-resistor drop.
@@ -259,9 +261,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1340 -300 0 1 {name=MNA
-W=12
-L=1
-nf=2
+W=24
+L=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -273,9 +275,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1580 -300 0 0 {name=MNB
-W=12
-L=1
-nf=2
+W=24
+L=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

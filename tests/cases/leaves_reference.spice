@@ -25,8 +25,8 @@ XMTB sb vbn vss vss sky130_fd_pr__nfet_01v8 L=1 W=3 nf=1 ad=0.87 as=0.87 pd=6.58
 XMPA fa fa vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMPX fx fx vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMPB fb fa vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMNA fb fb vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMNB vcmfb fb vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMNA fb fb vss vss sky130_fd_pr__nfet_01v8 L=2 W=24 nf=4 ad=3.48 as=5.22 pd=24.58 ps=36.87
+XMNB vcmfb fb vss vss sky130_fd_pr__nfet_01v8 L=2 W=24 nf=4 ad=3.48 as=5.22 pd=24.58 ps=36.87
 XMPD vcmfb vcmfb cd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRD vdd cd vss sky130_fd_pr__res_high_po W=0.69 L=139.2 mult=1
 .ends
@@ -112,8 +112,8 @@ XMRP1 ra vcm rt vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58
 XMRP2 ra vcm rt vss sky130_fd_pr__nfet_01v8 L=2 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMRA ra ra vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XMRB rf ra vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMRNA rf rf vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMRNB cref rf vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMRNA rf rf vss vss sky130_fd_pr__nfet_01v8 L=2 W=24 nf=4 ad=3.48 as=5.22 pd=24.58 ps=36.87
+XMRNB cref rf vss vss sky130_fd_pr__nfet_01v8 L=2 W=24 nf=4 ad=3.48 as=5.22 pd=24.58 ps=36.87
 XMRD cref cref rd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRRD1 rrd_1 vdd vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
 XRRD2 rrd_2 rrd_1 vss sky130_fd_pr__res_high_po W=0.69 L=23.2 mult=1
