@@ -21,7 +21,7 @@ trim, shared by all twelve integrator output nodes, sets it back to 2 MHz.
 
 Every figure below names the run it comes from. "The sign-off run" is the
 whole ``signoff run`` of ``signoff/invif.toml`` that ended on 2026-12-22
-at 16:09 UTC (``make test``), in which all three sections are the drawn
+at 20:19 UTC (``make test``), in which all three sections are the drawn
 section, extracted with its wiring capacitance, and bias_gen and the
 top-level netlist are schematics with estimated wire loads on the bias and
 trim lines. invif and complex_section were SIGNOFF PASS in that run, and
@@ -65,6 +65,14 @@ Inside, the three sections share one bias generator and one trim code:
 Each integrator holds one input transconductor (Gi), two coupling units
 (Gc), the loss resistor RL across its outputs, a common-mode feedback
 amplifier and a trimmed capacitor on each output.
+
+Each unit's pmos loads come in two parts. The fixed part takes about 80 %
+of the tail current at vbp, and the common-mode feedback sets the rest.
+bias_gen drives vbp from a servo that holds the drain of a replica of a
+third of a unit's half at vcm, with the replica's controlled load at the
+feedback amplifier's own output at balance. Each integrator's feedback
+then corrects only its own mismatch, and the output common mode stays
+within a few millivolts of vcm over process, supply and temperature.
 
 A positive-sequence input has Q lagging I by 90 degrees (I = cos wt,
 Q = sin wt), and that is the wanted channel at +2 MHz. Where the
@@ -119,9 +127,10 @@ trim4 vdd vss invif``, which is the port order of ``netlist/invif.spice``.
 It does not expand a schematic, so a testbench must include
 ``netlist/invif.spice`` and the cells below it. The output common mode
 above is the row output_cm of the startup bench on the extracted section.
-It reads at most 25.5 mV in the sign-off run (ss_cold) and 33.3 mV at the
-crossings (ff_hot_high, ``make crossings`` of 2026-12-22), both without
-mismatch.
+It reads at most 5.6 mV in the sign-off run without mismatch
+(ss_hot_low), 34.8 mV on the ten fixed-seed samples at the four corners
+(ss_cold, sample 8, row output_cm_mismatch) and 32.8 mV on ten samples at
+the crossings (ss_cold_low, ``make crossings`` of 2026-12-22).
 
 Operating conditions
 --------------------
@@ -201,11 +210,11 @@ sign-off run gives the supply power at every corner, after trim:
      - ff_cold
      - ss_hot_low
    * - Supply power (mW)
-     - 1.94
-     - 1.72
-     - 1.36
-     - 2.27
-     - 2.38
+     - 1.97
+     - 1.74
+     - 1.38
+     - 2.31
+     - 2.42
 
 At typical process the supply power rises with temperature, because the
 constant-gm bias draws a current proportional to absolute temperature,
@@ -222,28 +231,28 @@ temp=-20,27,37,45,85 --at vdd=1.62,1.8,1.98`` on 2026-12-22):
      - 1.80 V
      - 1.98 V
    * - -20 C
-     - 1.53 mW (0.945 mA)
-     - 1.74 mW (0.967 mA)
-     - 1.95 mW (0.987 mA)
+     - 1.55 mW (0.958 mA)
+     - 1.77 mW (0.981 mA)
+     - 1.98 mW (1.001 mA)
    * - 27 C
-     - 1.71 mW (1.057 mA)
-     - 1.94 mW (1.079 mA)
-     - 2.17 mW (1.097 mA)
+     - 1.74 mW (1.072 mA)
+     - 1.97 mW (1.094 mA)
+     - 2.21 mW (1.114 mA)
    * - 37 C
-     - 1.75 mW (1.081 mA)
-     - 1.98 mW (1.102 mA)
-     - 2.22 mW (1.121 mA)
+     - 1.78 mW (1.096 mA)
+     - 2.01 mW (1.118 mA)
+     - 2.25 mW (1.138 mA)
    * - 45 C
-     - 1.78 mW (1.100 mA)
-     - 2.02 mW (1.121 mA)
-     - 2.26 mW (1.139 mA)
+     - 1.81 mW (1.115 mA)
+     - 2.05 mW (1.137 mA)
+     - 2.29 mW (1.157 mA)
    * - 85 C
-     - 1.93 mW (1.192 mA)
-     - 2.18 mW (1.212 mA)
-     - 2.44 mW (1.230 mA)
+     - 1.96 mW (1.209 mA)
+     - 2.22 mW (1.231 mA)
+     - 2.48 mW (1.250 mA)
 
 The specification's 2 mW holds at typical (tt, 1.80 V, 27 C). At 1.80 V
-the power passes 2 mW between 37 and 45 C, and at 1.98 V it is over 2 mW
+the power passes 2 mW between 27 and 37 C, and at 1.98 V it is over 2 mW
 from 27 C up. A body-worn part runs at 30 to 37 C.
 
 Output
@@ -255,9 +264,9 @@ capacitance adds to the integrator's own, where the trim takes it out
 together with the array. A larger load therefore costs trim reach at the
 slow corners. Each output pin may carry up to 2 pF to vss. At that load
 the project's rows fc_reach_2pf, irr_2pf and passband_gain_2pf hold at
-every corner, and in the sign-off run the least trim reach is 4.4 % (at
-ss_hot, against 7.2 % at 1 pF), the least IRR 30.1 dB and the gain -0.53
-to +0.83 dB.
+every corner, and in the sign-off run the least trim reach is 4.3 % (at
+ss_hot, against 7.1 % at 1 pF), the least IRR 30.1 dB and the gain -0.51
+to +0.76 dB.
 
 The differential output impedance of the I output after trim, with the
 inputs quiet and no load (zout bench, ``make zout`` of 2026-12-22 on the
@@ -273,23 +282,23 @@ extracted section), is:
      - ff_cold
      - ss_hot_low
    * - At 1.5 MHz (kohm, deg)
-     - 8.51, +11.2
-     - 9.70, +11.2
-     - 9.41, +11.2
-     - 7.13, +12.0
-     - 7.22, +10.6
+     - 8.33, +12.1
+     - 9.70, +11.1
+     - 9.39, +11.2
+     - 7.14, +11.8
+     - 7.22, +10.7
    * - At 2 MHz (kohm, deg)
-     - 10.6, -9.3
-     - 12.1, -7.9
-     - 11.8, -9.0
-     - 8.98, -8.5
-     - 8.97, -8.6
+     - 10.5, -7.3
+     - 12.1, -8.0
+     - 11.7, -9.0
+     - 8.98, -8.8
+     - 8.97, -8.5
    * - At 2.5 MHz (kohm, deg)
-     - 10.5, -32.7
-     - 12.2, -30.5
+     - 10.6, -30.4
+     - 12.2, -30.6
      - 11.6, -32.1
-     - 8.89, -32.3
-     - 8.97, -30.9
+     - 8.87, -32.6
+     - 8.96, -30.9
 
 The Q output is the same by symmetry. A resistive load across the
 outputs would sit in parallel with RL (21 kohm at tt) and widen the band
@@ -344,17 +353,17 @@ prints both figures:
      - ff_cold
      - ss_hot_low
    * - Referred to the wanted channel (uVrms)
-     - 61.6
-     - 74.9
-     - 60.0
-     - 50.9
-     - 65.8
+     - 63.1
+     - 76.7
+     - 61.4
+     - 52.2
+     - 67.2
    * - Per input, equal independent noise on I and Q (uVrms)
-     - 87.2
-     - 106.0
-     - 84.9
-     - 72.0
-     - 93.0
+     - 89.3
+     - 108.4
+     - 86.8
+     - 73.8
+     - 95.0
 
 Both lines are from the noise bench of the sign-off run. The 80 uVrms limit
 of the specification applies to the first. ngspice has no periodic noise
@@ -365,8 +374,8 @@ Trim
 ----
 
 The centre frequency moves with R C over process and temperature. At
-code 12, which centres the filter at tt, it runs from 1.53 MHz at ss_hot
-to 2.63 MHz at ff_cold (fc_codes bench, ``signoff sim`` runs of
+code 11, which centres the filter at tt, it runs from 1.56 MHz at ss_hot
+to 2.68 MHz at ff_cold (fc_codes bench, ``signoff sim`` runs of
 2026-12-22 on the extracted section). The trim adds 0 to 31 units of
 0.40 pF to every integrator output node, so a higher code lowers the
 centre frequency. One code serves all twelve nodes, because the five
@@ -418,30 +427,30 @@ as the midpoint of the -3 dB edges of the positive-sequence gain:
      - ff_cold
      - ss_hot_low
    * - Code
-     - 12
+     - 11
      - 2
      - 4
      - 26
      - 23
    * - I-path phase at 2 MHz at that code (deg)
-     - -3.45
-     - +0.90
-     - -3.28
-     - +0.50
-     - +3.05
+     - +3.98
+     - +0.68
+     - -3.10
+     - -0.48
+     - +3.18
    * - Centre frequency after trim (MHz)
-     - 1.981
-     - 2.005
-     - 1.982
-     - 2.005
-     - 2.011
+     - 2.023
+     - 2.004
+     - 1.983
+     - 2.000
+     - 2.012
 
 The fc_codes bench sweeps the same filter at every code (see the plot
 below). In its runs of 2026-12-22 one code step moves the centre frequency
 by 1.4 to 3.6 % at the two codes on either side of 2 MHz, and by 1.3 to
 3.6 % over the whole range, the largest steps at the low codes. A trimmed
 part therefore lands within about half a step of 2 MHz. The largest error
-after trim in the sign-off run is 0.96 %, at tt.
+after trim in the sign-off run is 1.17 %, at tt.
 
 Model
 -----
@@ -495,25 +504,25 @@ At tt in the sign-off run it gave:
    * - Coupling pair phase, I and Q (first section)
      - 0.03 and 0.05 degrees lead
    * - Unit output conductance
-     - 0.89 uS
+     - 0.92 uS
    * - RL
      - 21.0 kohm
    * - Node capacitance, sections 1 and 2, and section 3
-     - 16.2 pF and 16.8 pF
+     - 15.8 pF and 16.4 pF
    * - IRR at 2 MHz, model and transistors
-     - 37.20 dB and 37.20 dB
+     - 36.92 dB and 36.93 dB
    * - Least IRR from 1.5 to 2.5 MHz, I output, model and transistors
-     - 31.08 dB and 31.22 dB
+     - 30.47 dB and 30.62 dB
    * - Least IRR from 1.5 to 2.5 MHz, Q output, model and transistors
-     - 31.25 dB and 31.40 dB
+     - 30.63 dB and 30.78 dB
 
 The same bench runs the model at the 101 points from 1.5 to 2.5 MHz where
 the transistors' irr runs are taken, and the row model_band holds the
 largest difference at any point, I and Q apart, at 0.3 dB at tt and
-ss_hot. It reads 0.21 dB at tt and 0.24 dB at ss_hot in the sign-off run.
+ss_hot. It reads 0.22 dB at tt and 0.21 dB at ss_hot in the sign-off run.
 At the other corners, which the row does not hold, ``make model-sweep`` of
-2026-12-22 reads 0.30 dB at ss_cold, 0.15 dB at ff_cold and 0.26 dB at
-ss_hot_low.
+2026-12-22 20:34 UTC reads 0.22 dB at ss_cold, 0.19 dB at ff_cold and 0.22
+dB at ss_hot_low.
 The array no longer couples each I node to the Q node of the same sign,
 so the coupling pairs of I and Q now have nearly equal phases (0.14 and
 0.18 degrees lead at ss_hot), where the first drawn array split them into
@@ -553,7 +562,7 @@ Plots
    Gain of both sequences at tt after trim, from ``make typ`` on
    2026-12-22 with the drawn section extracted. The positive sequence is
    the wanted channel and the negative sequence the image. The same run
-   read 37.6 dB of IRR at 2 MHz and 31.2 dB at least from 1.5 to 2.5 MHz.
+   read 37.2 dB of IRR at 2 MHz and 30.6 dB at least from 1.5 to 2.5 MHz.
 
 .. figure:: irr_corners.png
 
@@ -565,10 +574,10 @@ Plots
 
    Least IRR from 1.5 to 2.5 MHz of each of the ten fixed-seed mismatch
    samples at each corner, from the irr_mismatch row of the sign-off run.
-   Every sample meets the 25 dB limit and the 30 dB stretch row, and the
-   worst is 30.2 dB (ss_hot, sample 5). The row takes no samples at
-   ss_hot_low, where ten samples in a ``signoff sim`` of the irr bench on
-   2026-12-22 read 29.97 dB at worst (sample 4), under the stretch row.
+   Every sample meets the 25 dB limit. The worst is 29.4 dB (ss_cold,
+   sample 2), and four of forty are under the 30 dB stretch row. At
+   ss_hot_low, where the row irr_stretch_crossing takes ten samples of its
+   own, the worst is 29.6 dB (sample 2).
 
 .. figure:: fc_codes.png
 
@@ -579,6 +588,6 @@ Plots
 
 .. figure:: layout.png
 
-   The drawn complex section, 546 um by 351 um, from ``make picture``.
+   The drawn complex section, 550 um by 351 um, from ``make picture``.
    The I and Q integrators are mirrored about a wiring channel, and the
    capacitor array with its trim switches lies beside them.

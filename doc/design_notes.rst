@@ -200,15 +200,128 @@ Common mode at the fast, hot crossing
    source-drain voltage that grows with the supply, while its diode
    replica does not. A longer RR gives MF a larger share and moved every
    corner up (RR 96 um: +70 mV at ff_hot_high); MPR at L = 0.75 um moved
-   every corner down by about 12 mV and left the spread as it was. RR now
-   is 84 um, which centres the spread: -32 mV at ss_cold_low and +33 mV
+   every corner down by about 12 mV and left the spread as it was. RR was
+   then set to 84 um, which centred the spread: -32 mV at ss_cold_low and +33 mV
    at ff_hot_high, within 40 mV at the five corners and the five
    crossings (startup bench on the extracted section, run of 2026-12-22
    before the array was redrawn). It cost IM3 margin at ss_cold (-41.4
-   against -42.1 dBc), where the outputs now sit 26 mV low, and gave it
+   against -42.1 dBc), where the outputs then sat 26 mV low, and gave it
    back at ss_hot_low (-45.3 against -42.7 dBc). The start-up bench prints
    the largest error as cm_error_mv, and the row output_cm holds it at 40
-   mV at every corner.
+   mV at every corner. MPR and RR have since given way to the servo in
+   bias_gen (see Output common mode under mismatch).
+
+Output common mode under mismatch
+---------------------------------
+
+The output_cm and startup rows ran without mismatch. On the ten fixed-seed
+samples the start-up bench read 62.9 mV at ss_cold (sample 2, section 2's
+Q output, which the judgement then took as not started), 46.9 mV at
+ff_cold and 33.5 mV at tt, and 25.5 mV at ss_cold without mismatch
+(extracted section, ``signoff sim ... startup --samples 10``, 2026-12-22).
+
+Each integrator's error splits into a part that all six share in a sample
+and a part of its own. At tt the shared part spread from -2 to +30 mV over
+the samples and the own part reached 20 mV. Both come from the same
+mechanism. The cmfb can only move MC's current by unbalancing its
+differential-difference pairs, and in weak inversion each 10 % that the
+fold current moves from its balanced value costs about 7 mV. The shared
+part was the split between MF and MC that bias_gen's diode replica
+(MN3 into MPR) set. MN3's drain sat at vbp (0.26 V at ss_cold, 0.59 V at
+ff_cold) while the units' tails sit near 0.3 V, so the replica's current
+moved against the tails by about 4 % over the corners, and bias_gen's own
+mismatch moved it as much again. At ss_cold MNB's drain (vcmfb, 0.22 V)
+sat at the edge where DIBL took another 7 % off the fold. The own part
+came mostly from the fold's mirrors: on one sample at ss_cold MPB/MPA read
+0.956 in one integrator and 1.094 in another (operating points of the
+schematic).
+
+The attempts, each on ten samples of the startup bench on the schematic
+unless named:
+
+1. Input pairs at W = 8, L = 4 um alone. The worst stayed at 54 mV at
+   ss_cold, and the own part shrank by a fifth at tt.
+2. A servo sets vbp so that the drain of a replica of a fifth of a unit's
+   half sits at vcm, with its MC at cref, the cmfb's output at balance
+   from a copy of the cmfb's output chain. The error without mismatch
+   went to -14 to -30 mV. The replica's tail (6 um fingers) carried 2.2 %
+   less per width than MT's 10 um fingers, and one long resistor in place
+   of the unit's segments read a different head resistance.
+3. The replica at a third of a unit's half, on one tail finger of MT and
+   with every resistor in the unit's own segments. Without mismatch the
+   error read -5 to +3 mV at the four corners, and the worst of ten 42.8
+   mV (ss_cold).
+4. The cmfb at the sizes below, MPD at one finger of MC so that the loads
+   mirror it 2:1, and MNA/MNB at W = 24, L = 2 um. The worst of ten was
+   30.3 mV at ss_cold on the schematic, and on the extracted section
+   34.8 mV at ss_cold, 30.1 at ss_hot, 28.5 at ff_cold and 26.6 at tt
+   (``signoff run`` of 2026-12-22 19:45 UTC). Without MNA/MNB the same
+   design read 45.5 mV at ss_cold there, two samples over 40 mV.
+
+With the 2:1 mirror the loads' fixed part took about 80 % of the tail, and
+IM3 at ss_hot_low fell to -38.1 dBc on the extracted section (``signoff
+run`` of 2026-12-22 18:37 UTC), because MF's larger current left it 58 mV
+of headroom (headroom bench, schematic). A 3:1 mirror
+gave the headroom back (-42.7 dBc on the schematic) but the worst of ten
+went to 44.6 mV at ss_cold and the cmfb's margin to 57 degrees at
+ff_cold, schematic. RF at 20 um in place of 25 um frees the same headroom
+at the 2:1 mirror: 121 mV, and IM3 -46.1 dBc there on the schematic. It
+cost 1.8 uVrms of noise at ss_hot on the extracted section (76.7 against
+74.9 uVrms).
+
+The design now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Reason
+   * - cmfb pairs MA1, MA2, MB1, MB2
+     - W = 4, L = 2 um
+     - W = 8, L = 4 um bought nothing on the samples
+   * - pmos mirror MPA, MPX, MPB
+     - W = 16, L = 2 um
+     - the mirror's ratio set most of each integrator's own error
+   * - fold MNA, MNB
+     - W = 24, L = 2 um
+     - matching, and less DIBL at MNB's 0.3 V drain at ss_cold
+   * - MPD and RD
+     - W = 8, L = 0.5 um, 6 x 23.2 um
+     - one finger of MC and twice RC, so the loads mirror it 2:1
+   * - replica of a unit's third half (MN3, RR1, MR1, MRF, RRF, MRC, RRC)
+     - MN3 W = 10, L = 1 um, resistors in the unit's segments
+     - tracks MT and the loads at every corner
+   * - copy of the cmfb's output chain (MRT to MRD)
+     - the cmfb's own sizes
+     - cref is the cmfb's output at balance, with MNB's loss copied
+   * - servo amplifier (MOT to MON2)
+     - tail W = 3, L = 2 um, about 1.8 uA
+     - symmetric, so vbp can reach 0.2 V at ss_cold
+   * - RX from the replica's drain to vcm
+     - 215 um of 0.35 um
+     - about 200 kohm, the loop's second pole above its crossing
+
+The servo's loop margin reads 72 to 81 degrees at the five corners (row
+servo_pm, the servo bench breaks the loop at the amplifier's output), the
+cmfb's 62.2 degrees at ff_cold, and the supply 1.97 mW at tt against 1.94
+mW before. At ss_cold the outputs now sit 5 mV below vcm in place of 26
+mV, and IM3 there reads -42.8 against -41.7 dBc. The stretch dynamic
+range row is met at the five corners of the sign-off run, 60.13 dB at
+ss_cold (it missed by 0.23 dB before), and misses by 0.08 dB at the
+crossing ff_cold_high.
+
+Rows output_cm_mismatch and startup_mismatch hold the ten samples at the
+four corners. At ff, 1.98 V, 85 C with high passives the samples are in
+``crossings.rst``.
+
+Stretch IRR rows after the change
+   Resizing MNA/MNB left every trim code and phase at ss_cold where they
+   were and moved the worst of ten from 30.07 to 29.43 dB (sample 2). The
+   kit's mismatch model draws per bin, so new sizes reorder the draws of
+   every device after them, and a sample is a different part. Taken over
+   both draws the stretch row sits within a few tenths of a dB of 30 dB
+   at every corner, and we print it as its run reads.
 
 Headroom at ss_hot_low
 ----------------------
@@ -410,6 +523,13 @@ and the section's rows 1 min 52 s. ``make crossings`` at five crossings
 took 3 min 53 s, and ``make model-sweep`` 6 min 53 s, partly beside the
 crossings.
 
+With the rows that take the start-up bench's ten samples at four corners,
+the stretch row's ten samples at ss_hot_low and the servo bench, the
+whole ``make test`` took 16 min 15 s on 8 cores on 2026-12-22 (104 min of
+CPU), and the filter's own ``signoff run`` 12 min 40 s. ``make
+crossings`` took 9 min 5 s and ``make model-sweep`` 9 min 48 s, run side
+by side.
+
 
 
 Benches
@@ -477,8 +597,9 @@ Trim rule
    sweep of three sections spans more than a turn, it tries the unwrapped
    sweep as measured and one turn either way, and keeps the turn that
    crosses zero, or else the one nearest zero. The fc bench prints the
-   flag (trim_crossed) and its phase, and a part that no code centres
-   reads a negative fc_reach.
+   flag (trim_crossed), and the fc, irr and tone benches print the picked
+   code's phase (trim_phase_deg) beside their figures. A part that no code
+   centres reads a negative fc_reach.
 
 Output load
    The outputs are the last integrator's nodes, so a load there is
@@ -579,8 +700,10 @@ Model row over the band
    The row holds tt and ss_hot. ``make model-sweep`` runs the model bench
    at all five corners, and in its run of 2026-12-22 the same difference
    read 0.303 dB at ss_cold, 0.146 at ff_cold and 0.259 at ss_hot_low, so
-   the 0.3 dB bound does not hold at ss_cold. The sweep prints that miss
-   and goes on, since it needs only the parameters.
+   the 0.3 dB bound did not hold at ss_cold. The sweep prints such a miss
+   and goes on, since it needs only the parameters. With the servo in
+   bias_gen the run of 2026-12-22 20:34 UTC reads 0.22, 0.21, 0.22, 0.19
+   and 0.22 dB at tt, ss_hot, ss_cold, ff_cold and ss_hot_low.
 
 Fault that moves the model
    A degeneration resistor drawn at the wrong length in both views passes
@@ -693,3 +816,123 @@ ss_hot moves the least IRR by about 0.6 dB: before the array was redrawn
 ss_hot trimmed to code 3 at -3.7 degrees and read 29.57 dB, and with the
 new resistors alone to code 2 at +4.4 degrees and read 28.97 dB. A finer
 step would cost trim reach that the 2 pF load needs.
+
+Where the trim lands
+--------------------
+
+The trim takes the code whose I-path phase at 2 MHz is nearest zero. Over
+the codes in use the least IRR does not peak near that code. It is set at
+1.5 MHz, and every code up lowers the centre and narrows the poles, which
+both help the lower band edge. At ss_hot_low it rose by about 0.45 dB a
+code all the way from 29.81 dB at code 22 to 33.39 dB at code 31 (1.77
+MHz), so the optimum lies outside what the centre-frequency row allows.
+What we can fix is the half step. A part whose phase crosses zero just
+below the middle of two codes is trimmed to the lower one, half a step on
+the worse side, and that was the worst sample at ss_hot_low (code 23 at
++2.64 degrees, 29.97 dB, against 30.46 dB at code 24).
+
+One way to do that is to lead the input units by a little under half a
+step at ss_hot_low, so the zero lands below the centre of the pole and
+the pick seldom falls on the worse side. The input unit's excess phase
+(0.46 degrees of lag at ss_hot_low in place, model bench) accounts for
+about a fifth of a step. We tried it with the transconductor's sources
+brought out as sp and sn and two crossed MIM capacitors across the input
+unit's sources, which bypass a little of the degeneration at 2 MHz, drawn
+over the input unit's pair. The coupling pairs left theirs open.
+
+Two other places were tried first, on the irr bench's decks rerun with
+ideal capacitors added to the netlist. A capacitor from each input to
+the output of the same sign (40 fF) left the phase where it was (+3.06
+against +3.05 degrees at code 23, ss_hot_low), because it loads the
+output and the previous section's output as much as it leads. A
+capacitor across every unit's sources, the coupling pairs included, cost
+0.43 dB at the same code (30.32 against 30.75 dB, schematic, code 28),
+because a leading coupling pair widens the pole.
+
+The steps below were each drawn, extracted and run on the section of the time (before the servo in bias_gen). Each figure row gives
+the pick as code and phase, then the least IRR at the code below, at the
+pick and at the code above. Note that added devices change the order of
+the mismatch draws, so sample N of one step is not the same part as
+sample N of another, and the worst of ten moves by a few tenths of a dB
+from that alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lead capacitance across each input unit
+     - None
+     - 2 x 34 fF (4 x 4 um)
+     - 2 x 86 fF (6.4 x 6.4 um)
+     - 2 x 53 fF (5 x 5 um)
+   * - Phase moved at 2 MHz, ss_hot_low
+     - 0
+     - +1.4 degrees
+     - +3.4 degrees
+     - +2.1 degrees
+   * - ss_hot_low, no mismatch
+     - 23 at +3.05: 29.81, 30.19, 30.70 dB
+     - 24 at -2.27: 30.20, 30.70, 31.13 dB
+     - 24 at -0.21: 30.20, 30.71, 31.13 dB
+     - 24 at -1.52: 30.71 dB
+   * - ss_hot_low, worst of ten
+     - sample 4, 23 at +2.64: 29.61, 29.97, 30.46 dB
+     - sample 9, 23 at +2.65: 29.57, 29.94, 30.44 dB
+     - sample 3, 23 at +2.59: 29.90, 30.28, 30.79 dB
+     - sample 9: 29.72 dB
+   * - ss_hot, no mismatch
+     - 2 at +0.90: 29.52, 30.41, 31.08 dB
+     - 2 at +3.35: 29.53, 30.42, 31.09 dB
+     - 3 at -2.13: 30.43, 31.10, 32.00 dB
+     - 3 at -4.37: 31.10 dB
+   * - ss_hot, worst of ten
+     - sample 5, 2 at +2.85: 29.32, 30.20, 30.84 dB
+     - sample 9, 2 at +1.32: 29.28, 30.16, 30.84 dB
+     - sample 3, 2 at +2.32: 29.51, 30.39, 31.06 dB
+     - sample 9: 29.92 dB
+   * - fc_reach at ss_hot, ff_cold, ss_hot_low
+     - 7.21, 6.88, 11.60 %
+     - 7.15, 6.93, 11.64 %
+     - 7.20, 6.93, 11.63 %
+     - 7.16, 6.93, 11.64 %
+   * - fc_reach_2pf at ss_hot
+     - 4.39 %
+     - 4.33 %
+     - 4.38 %
+     - 4.34 %
+   * - Largest centre error at 1 pF, and at 2 pF
+     - 0.96 % (tt), 1.20 % (ss_hot)
+     - 1.44 % (ss_hot_low), 2.25 % (ss_hot), three corners run
+     - 2.37 % (ss_hot), 3.21 % (ss_cold)
+     - 2.40 % (ss_hot), 2.24 % (ss_hot)
+
+The IRR figures come from ``signoff sim signoff/invif.toml irr --corner
+ss_hot_low --samples 10 -j 2`` and the same at ss_hot, run on 2026-12-22
+on the extracted section. The neighbours come from the same run's header
+and netlist, with the irr bench's trim and IRR decks rerun at the code
+below and above the pick. Reach and centre error come from ``signoff sim
+signoff/invif.toml fc`` at the corners named, with the 2 pF runs that
+the row fc_reach_2pf adds. The first column is the design before the lead
+capacitors, and the last one was not swept at the neighbours.
+
+The lead costs no reach, since it loads only the sources. It costs
+centre-frequency margin instead, because the zero now sits below the
+pole's centre, and the lead grows with the resistor and capacitor corners
+(4.5 degrees at tt and 5.7 at ss_cold for 3.4 at ss_hot_low). At ss_hot
+any lead past 3.6 degrees moves the pick from code 2 to code 3, 2.4 %
+below 2 MHz. With 2 x 86 fF the worst of ten met the stretch row at
+ss_hot_low (30.28 dB) and ss_hot (30.39 dB), and the other rows held (tone
+at tt 37.19 dB and 1.94 mW, im3 at tt and ss_hot_low -45.28 and -45.50
+dBc, noise 61.6 and 65.7 uVrms, model_band 0.20 and 0.25 dB), but the
+largest centre error rose from 0.96 to 2.37 % at 1 pF, and with 2 pF on
+each output ss_cold read 3.21 %, outside the 3 % that the datasheet's load
+should keep.
+
+We took the capacitors out again. They buy the stretch row a few tenths
+of a dB, about what the order of the mismatch draws moves the worst of
+ten by alone, and they pay for it with most of the binding centre row's
+margin. A finer step near the codes in use would cut both the half-step
+loss and the centre error, at a cost in reach that the 2 pF load needs,
+and it was not tried. The benches now print the pick's phase
+(trim_phase_deg) beside the IRR figures, so where a part lands is on
+every record. The stretch row at ss_hot_low is printed as its run reads
+(see Output common mode under mismatch for the run).

@@ -340,8 +340,8 @@ until it is drawn.
      - The power row at 45 C is not built yet. Supply power against
        temperature and supply at tt stands in the datasheet, from the
        tone bench's ``signoff sim`` on 2026-12-22 at five temperatures
-       and three supplies (2.02 mW at 45 C and 1.80 V, extracted
-       section).
+       and three supplies (2.05 mW at 45 C and 1.80 V, extracted
+       section, with the servo in bias_gen).
    * - 28
      - At ff, 1.98 V, 85 C with high passives, section 1's output common
        mode sits 50.8 mV above vcm, and the startup row reads 90 us.
@@ -361,7 +361,69 @@ until it is drawn.
      - The array fix, then the degeneration resistors at four times the
        area, for Gm matching. The worst of ten samples at ss_hot went
        from 28.70 to 30.20 dB.
-     - Row irr_stretch on the extracted section (met at the four corners
-       where it runs its samples; at ss_hot_low, which it does not run,
-       ten samples read 29.97 dB at worst in a ``signoff sim`` of the irr
-       bench on 2026-12-22), and ``make model-sweep``.
+     - Row irr_stretch on the extracted section and
+       irr_stretch_crossing at ss_hot_low (see finding 35), and ``make
+       model-sweep``.
+
+Review of the repaired section
+------------------------------
+
+The section with the redrawn array was read again against the rows that
+run mismatch samples, the trim rule and the model sweep. Findings 30 to
+34 and 38 to 42 concern the self-trim and power-down plans and come with
+that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 35
+     - The stretch IRR row runs its samples at the four corners of the
+       specification, and ss_hot_low, a corner of every other row, read
+       29.97 dB on the worst of ten. The notes said "every corner".
+     - serious
+     - A stretch row of the project's own at ss_hot_low on ten samples.
+       The notes say "every corner" only where it holds, and give the
+       spread (40 samples at ss_hot on another seed reach 29.89 dB, sigma
+       0.21 dB).
+     - Row irr_stretch_crossing, printed as missed at 29.64 dB (sample
+       2) in the run of 2026-12-22 19:45 UTC. irr_stretch reads 29.43 dB
+       there (ss_cold, sample 2).
+   * - 36
+     - The nearest-zero pick can land half a step on the worse side:
+       ss_hot_low code 23 at +3.05 degrees reads 30.19 dB, code 24 at
+       -3.63 degrees 30.70 dB.
+     - serious for the stretch row
+     - The least IRR keeps rising with the code over the range the
+       centre row allows, so there is no optimum to meet. A lead across
+       the input units' sources (2 x 86 fF) moved the pick and met the
+       stretch row on its draws, but took the largest centre error from
+       0.96 to 2.37 % and to 3.21 % with 2 pF on each output. It was not
+       kept. The rule stays.
+     - The tone, irr and fc benches print trim_phase_deg beside their
+       figures. ``design_notes.rst`` (Where the trim lands) gives each
+       step at ss_hot_low and ss_hot.
+   * - 37
+     - The output common mode and the start-up fail under mismatch:
+       62.9 mV at ss_cold on sample 2, read as not started.
+     - serious
+     - bias_gen sets vbp with a servo on a replica of a third of a
+       unit's half against the cmfb's balanced output. The cmfb's mirrors
+       are larger, its diode mirrors 2:1 into the loads, and RF is 20 um
+       for the loads' headroom at ss_hot_low.
+     - Rows output_cm_mismatch (worst 34.8 mV, ss_cold) and
+       startup_mismatch on ten samples at the four corners, servo_pm at
+       every corner, and the samples at ff_hot_high in
+       ``crossings.rst``.
+   * - 43
+     - The model sweep drew each node's p and n capacitance apart, which
+       puts its worst draw about 0.6 dB too low.
+     - minor
+     - The sweep draws a common and a differential part with the spreads
+       and correlation of the ten samples at ss_hot (-0.999).
+     - ``tests/model_draw.test`` and ``doc/model_sweep.rst``.

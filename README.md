@@ -9,7 +9,9 @@ Three identical complex first-order sections are cascaded. Each section is a
 pair of lossy gm-C integrators (I and Q) cross-coupled by transconductors, so
 that its pole sits at +2 MHz, about 0.98 MHz wide. The images of the three
 sections add in dB. A constant-gm bias makes the transconductors follow the
-loss resistors, and a 5-bit capacitor trim, shared by all twelve output nodes,
+loss resistors, a servo in the bias sets the loads' fixed current from a
+replica of a transconductor so that every output sits at vcm, and a 5-bit
+capacitor trim, shared by all twelve output nodes,
 sets the centre frequency.
 
 ```
@@ -28,7 +30,7 @@ sets the centre frequency.
 ## Results
 
 From `make test` on 2026-12-22, whose `signoff run` of `signoff/invif.toml`
-ended at 16:09 UTC (11 min 11 s for the whole `make test` on 8 cores).
+ended at 20:19 UTC (16 min 15 s for the whole `make test` on 8 cores).
 invif and complex_section are SIGNOFF PASS. bias_gen and macro are
 SIGNOFF OPEN, because neither is drawn yet and each has its one row in
 `signoff/pending`. Every section of the filter is the drawn section,
@@ -37,59 +39,65 @@ top-level netlist and its estimated wire loads on the bias and trim lines
 are schematic, which is why signoff labels the filter's rows "on the
 schematic". The worst case over tt, ss_hot, ss_cold, ff_cold and the
 crossing ss_hot_low (see `doc/crossings.rst`) is shown. Mismatch rows take
-ten fixed-seed samples at each of the first four corners, and ss_hot_low
-runs without mismatch.
+ten fixed-seed samples at each of the first four corners, and one stretch
+row of the project's own takes ten at ss_hot_low.
 
 | Row | Limit | Worst | Where | Covers |
 |---|---|---|---|---|
 | IRR of a 2 MHz tone, transient, after trim | at least 25 dB | 36.3 dB | ss_hot_low | five corners |
-| Passband gain at 2 MHz | -1.5 to 1.5 dB | -0.48 to +0.90 dB | ss_hot_low, ff_cold | five corners |
+| Passband gain at 2 MHz | -1.5 to 1.5 dB | -0.45 to +0.82 dB | ss_hot_low, ff_cold | five corners |
 | Least IRR, 1.5 to 2.5 MHz | at least 25 dB | 30.2 dB | ss_hot_low | five corners |
-| Least IRR, 1.5 to 2.5 MHz, mismatch | at least 25 dB | 30.2 dB | ss_hot, sample 5 | ten samples at each of the first four |
-| Stretch: the same, at least 30 dB | at least 30 dB | 30.2 dB (met) | ss_hot, sample 5 | ten samples at each of the first four |
-| Centre frequency error after trim | at most 3 % | 0.96 % | tt | five corners |
-| Trim reach past 2 MHz | at least 0 % | 6.9 % | ff_cold | five corners |
-| In-band IM3, 1.9 and 2.1 MHz, 150 mVpp each | at most -40 dBc | -41.7 dBc | ss_cold | five corners |
-| Input-referred noise, 1.5 to 2.5 MHz | at most 80 uVrms | 74.9 uVrms | ss_hot | five corners |
-| Supply power | at most 2 mW | 1.94 mW | tt | tt |
-| Stretch: dynamic range | at least 60 dB | 59.8 dB (missed) | ss_cold | five corners |
-| CMFB phase margin | at least 55 deg | 62.9 deg | ff_cold | five corners |
-| Start-up after the supply ramp | at most 50 us | 0.5 us | ss_cold | five corners |
-| Model against transistors, IRR at 2 MHz | at most 2 dB | 0.002 dB | tt | tt |
-| One section alone, least IRR, mismatch at tt | at least 8.34 dB | 10.2 dB | tt, sample 3 | ten samples at tt |
+| Least IRR, 1.5 to 2.5 MHz, mismatch | at least 25 dB | 29.4 dB | ss_cold, sample 2 | ten samples at each of the first four |
+| Stretch: the same, at least 30 dB | at least 30 dB | 29.4 dB (missed) | ss_cold, sample 2 | ten samples at each of the first four |
+| Centre frequency error after trim | at most 3 % | 1.17 % | tt | five corners |
+| Trim reach past 2 MHz | at least 0 % | 7.1 % | ss_hot | five corners |
+| In-band IM3, 1.9 and 2.1 MHz, 150 mVpp each | at most -40 dBc | -42.8 dBc | ss_cold | five corners |
+| Input-referred noise, 1.5 to 2.5 MHz | at most 80 uVrms | 76.7 uVrms | ss_hot | five corners |
+| Supply power | at most 2 mW | 1.97 mW | tt | tt |
+| Stretch: dynamic range | at least 60 dB | 60.1 dB (met) | ss_cold | five corners |
+| CMFB phase margin | at least 55 deg | 62.2 deg | ff_cold | five corners |
+| Start-up after the supply ramp | at most 50 us | 1.8 us | ss_cold | five corners |
+| Model against transistors, IRR at 2 MHz | at most 2 dB | 0.013 dB | tt | tt |
+| One section alone, least IRR, mismatch at tt | at least 8.34 dB | 10.2 dB | tt, sample 1 | ten samples at tt |
 
 The project adds rows of its own to the same runs:
 
 | Row | Limit | Worst | Where | Covers |
 |---|---|---|---|---|
-| One section alone, least IRR, mismatch at every corner | at least 8.34 dB | 10.1 dB | ss_cold, sample 6 | ten samples at each of the first four |
-| Uncancelled I-to-Q coupling of the array, codes 0, 3, 12 and 31 | at most 25 fF | 5.1 fF | code 0 | the extraction, MIM at typical |
-| Trim reach with 2 pF on each output | at least 0 % | 4.4 % | ss_hot | five corners |
+| One section alone, least IRR, mismatch at every corner | at least 8.34 dB | 10.1 dB | ss_hot, sample 2 | ten samples at each of the first four |
+| Uncancelled I-to-Q coupling of the array, codes 0, 3, 12 and 31 | at most 25 fF | 5.2 fF | code 0 | the extraction, MIM at typical |
+| Trim reach with 2 pF on each output | at least 0 % | 4.3 % | ss_hot | five corners |
 | Least IRR with 2 pF on each output | at least 25 dB | 30.1 dB | ss_hot | five corners |
-| Passband gain with 2 pF on each output | -1.5 to 1.5 dB | -0.53 to +0.83 dB | ss_hot_low, ff_cold | five corners |
-| Output common mode against vcm after start-up | at most 40 mV | 25.5 mV | ss_cold | five corners |
-| Model against transistors over the band, I and Q apart | at most 0.3 dB | 0.24 dB | ss_hot | tt and ss_hot |
+| Passband gain with 2 pF on each output | -1.5 to 1.5 dB | -0.51 to +0.76 dB | ss_hot_low, ff_cold | five corners |
+| Output common mode against vcm after start-up | at most 40 mV | 5.6 mV | ss_hot_low | five corners |
+| The same, mismatch | at most 40 mV | 34.8 mV | ss_cold, sample 8 | ten samples at each of the first four |
+| Start-up after the supply ramp, mismatch | at most 50 us | 4.0 us | ss_cold, sample 2 | ten samples at each of the first four |
+| Phase margin of the servo that sets vbp | at least 55 deg | 72.1 deg | tt | five corners |
+| Stretch: least IRR, mismatch at ss_hot_low, at least 30 dB | at least 30 dB | 29.6 dB (missed) | ss_hot_low, sample 2 | ten samples at ss_hot_low |
+| Model against transistors over the band, I and Q apart | at most 0.3 dB | 0.22 dB | tt | tt and ss_hot |
 
 The drawn section passes the kit's DRC (Magic and KLayout) with no error
 and matches its schematic in LVS (`signoff/complex_section.toml` in the
 same run). The noise figure is the I output's noise over the wanted
 channel's gain. For equal independent noise on both inputs the figure is
-sqrt(2) larger (106 uVrms at ss_hot).
+sqrt(2) larger (108 uVrms at ss_hot).
 
-The 30 dB stretch row runs its mismatch at the four corners of its
-limits, where it is met with 0.2 dB to spare. At the crossing ss_hot_low,
-which holds every other row, the least of the ten samples is 29.97 dB
-(sample 4, one of ten under 30 dB, extracted section, in `signoff sim
-signoff/invif.toml irr --corner ss_hot_low --samples 10` on 2026-12-22),
-so the stretch row is
-not met at every corner. The dynamic range row misses by 0.23 dB at
-ss_cold, where the outputs sit about 26 mV below vcm. Both stretch rows are printed and gate nothing, and
-`doc/design_notes.rst` (Stretch IRR row) gives what each step towards
-30 dB bought.
+Neither stretch IRR row is met in this run. The worst of ten reads 29.4 dB
+at ss_cold (four of forty samples under 30 dB at the four corners) and
+29.6 dB at ss_hot_low (two of ten). Without mismatch the least IRR is 30.2
+dB at ss_hot_low and 30.4 dB or more elsewhere. New device sizes reorder
+the kit's mismatch draws, and the same rows read 30.07 dB at the four
+corners one resize earlier, so the margin against 30 dB is a few tenths
+of a dB either way (40 samples at ss_hot on another seed gave 29.89 dB,
+sigma 0.21 dB). The dynamic range row is now met at the five corners of
+the sign-off run (60.1 dB at ss_cold), and it misses by 0.08 dB at the
+crossing ff_cold_high (`doc/crossings.rst`). Stretch rows are printed and gate nothing, and
+`doc/design_notes.rst` (Stretch IRR row, Where the trim lands) gives what
+each step towards 30 dB bought.
 
 ![The drawn section](doc/layout.png)
 
-The section is 546 um by 351 um. The I and Q integrators are mirrored
+The section is 550 um by 351 um. The I and Q integrators are mirrored
 about a wiring channel, each a row of three transconductor units with the
 cmfb and RL beyond a gap, and the capacitor array lies beside them with
 its trim switches along the bottom edge.
@@ -108,7 +116,7 @@ make test         # netlists, layout, unit tests, then signoff run on every conf
 `make typ` installs the Debian package gnuplot-nox when it runs as root and
 gnuplot is missing, as `.ci/run` installs its packages; anyone else is told
 which package to install. It prints the IRR at 2 MHz and its least from 1.5
-to 2.5 MHz (37.6 and 31.2 dB at tt with the drawn section extracted, in the
+to 2.5 MHz (37.2 and 30.6 dB at tt with the drawn section extracted, in the
 run of 2026-12-22), and draws the passband and the rejected image:
 
 ![Typical response](doc/typ_response.png)
