@@ -529,6 +529,8 @@ whole ``make test`` took 16 min 15 s on 8 cores on 2026-12-22 (104 min of
 CPU), and the filter's own ``signoff run`` 12 min 40 s. ``make
 crossings`` took 9 min 5 s and ``make model-sweep`` 9 min 48 s, run side
 by side.
+The whole ``.ci/run`` on a clean clone at commit f87be84, with an empty
+HOME, took 19 min 49 s on 8 cores (125 min of CPU) on 2026-12-22.
 
 
 
