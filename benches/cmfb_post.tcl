@@ -8,22 +8,6 @@ set codes {0 31}
 # state (a latched or failed operating point), so we refuse to give a margin.
 set cm_limit 0.15
 
-proc column {rows index} {
-    set values {}
-    foreach row $rows {
-        lappend values [lindex $row $index]
-    }
-    return $values
-}
-
-proc pairs {rows re_index} {
-    set values {}
-    foreach row $rows {
-        lappend values [lrange $row $re_index [expr {$re_index + 1}]]
-    }
-    return $values
-}
-
 proc fail {message} {
     puts stderr "cmfb_post: $message"
     exit 1
@@ -51,16 +35,7 @@ set worst ""
 foreach code $codes {
     foreach probe $probes {
         set base [file join $folder cmfb_${probe}_code$code]
-        if {[catch {
-            set voltage [measure::read_table ${base}_voltage.txt 6]
-            set current [measure::read_table ${base}_current.txt 6]
-            set freqs [column $voltage 0]
-            if {$freqs ne [column $current 0]} {
-                error "the two runs have different frequency points"
-            }
-            measure::phase_margin $freqs [pairs $voltage 1] [pairs $voltage 4] \
-                    [pairs $current 1] [pairs $current 4]
-        } result]} {
+        if {[catch {measure::probe_margin ${base}_voltage.txt ${base}_current.txt} result]} {
             fail "$probe at code $code: $result"
         }
         set pm [dict get $result pm_deg]

@@ -59,18 +59,8 @@ ac dec 40 100 1g
 wrdata servo_current.txt v(xf.vbp) i(v.xf.xb.vservo)}
     bench::run servo {code 12} $control
 
-    set voltage [bench::table servo_voltage.txt 6]
-    set current [bench::table servo_current.txt 6]
-    set freqs {}
-    foreach name {vx1 ix1 vx2 ix2} { set $name {} }
-    foreach row_v $voltage row_i $current {
-        lappend freqs [lindex $row_v 0]
-        lappend vx1 [lrange $row_v 1 2]
-        lappend ix1 [lrange $row_v 4 5]
-        lappend vx2 [lrange $row_i 1 2]
-        lappend ix2 [lrange $row_i 4 5]
-    }
-    set margin [measure::phase_margin $freqs $vx1 $ix1 $vx2 $ix2]
+    set dir [bench::setting DIR]
+    set margin [measure::probe_margin [file join $dir servo_voltage.txt] [file join $dir servo_current.txt]]
 } message]} {
     fail $message
 }

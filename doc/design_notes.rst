@@ -255,7 +255,8 @@ unless named:
    mirror it 2:1, and MNA/MNB at W = 24, L = 2 um. The worst of ten was
    30.3 mV at ss_cold on the schematic, and on the extracted section
    34.8 mV at ss_cold, 30.1 at ss_hot, 28.5 at ff_cold and 26.6 at tt
-   (``signoff run`` of 2026-12-22 19:45 UTC). Without MNA/MNB the same
+   (``signoff run`` of 2026-12-22 ended 19:58 UTC, and the same in
+   ``make test``). Without MNA/MNB the same
    design read 45.5 mV at ss_cold there, two samples over 40 mV.
 
 With the 2:1 mirror the loads' fixed part took about 80 % of the tail, and
@@ -317,7 +318,9 @@ four corners. At ff, 1.98 V, 85 C with high passives the samples are in
 
 Stretch IRR rows after the change
    Resizing MNA/MNB left every trim code and phase at ss_cold where they
-   were and moved the worst of ten from 30.07 to 29.43 dB (sample 2). The
+   were and moved the worst of ten from 30.07 to 29.43 dB (sample 2,
+   ``signoff run`` of 2026-12-22 ended 19:23 and 19:58 UTC, extracted
+   section). The
    kit's mismatch model draws per bin, so new sizes reorder the draws of
    every device after them, and a sample is a different part. Taken over
    both draws the stretch row sits within a few tenths of a dB of 30 dB

@@ -392,7 +392,7 @@ that work.
        spread (40 samples at ss_hot on another seed reach 29.89 dB, sigma
        0.21 dB).
      - Row irr_stretch_crossing, printed as missed at 29.64 dB (sample
-       2) in the run of 2026-12-22 19:45 UTC. irr_stretch reads 29.43 dB
+       2) in ``make test`` of 2026-12-22 (run ended 20:19 UTC). irr_stretch reads 29.43 dB
        there (ss_cold, sample 2).
    * - 36
      - The nearest-zero pick can land half a step on the worse side:

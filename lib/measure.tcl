@@ -571,6 +571,31 @@ proc measure::phase_margin {freqs vx1 ix1 vx2 ix2} {
     error "$what: loop gain never falls through unity in the sweep"
 }
 
+# Phase margin from the two wrdata tables of a two-injection probe, each row
+# {f re(vx) im(vx) f re(ix) im(ix)}: the voltage run, then the current run
+proc measure::probe_margin {voltage_file current_file} {
+    set what "measure::probe_margin"
+    set voltage [read_table $voltage_file 6]
+    set current [read_table $current_file 6]
+    if {[llength $voltage] != [llength $current]} {
+        error "$what: the two runs have [llength $voltage] and [llength $current] rows"
+    }
+    foreach name {freqs vx1 ix1 vx2 ix2} { set $name {} }
+    foreach row_v $voltage row_i $current {
+        lassign $row_v f - - f_again
+        lassign $row_i g - - g_again
+        if {$f != $f_again || $f != $g || $g != $g_again} {
+            error "$what: the two runs have different frequency points at $f Hz"
+        }
+        lappend freqs [lindex $row_v 0]
+        lappend vx1 [lrange $row_v 1 2]
+        lappend ix1 [lrange $row_v 4 5]
+        lappend vx2 [lrange $row_i 1 2]
+        lappend ix2 [lrange $row_i 4 5]
+    }
+    return [phase_margin $freqs $vx1 $ix1 $vx2 $ix2]
+}
+
 # Tables written by ngspice wrdata
 
 # We write tables with wr_vecnames and wr_singlescale unset, so every line is

@@ -154,4 +154,41 @@ test tian-2.2 {unity frequency from ngspice} -body {
             [expr {[dict get [measure::phase_margin {*}[dict get $runs b]] f_unity] / $fu}]
 } -match near -result {{1.0 1.0} 0.01}
 
+# Probe tables as ngspice writes them
+
+proc write_probe_tables {folder freqs vx1 ix1 vx2 ix2} {
+    foreach name {voltage current} vx [list $vx1 $vx2] ix [list $ix1 $ix2] {
+        set handle [open [file join $folder $name.txt] w]
+        foreach f $freqs v $vx i $ix {
+            puts $handle "$f [lindex $v 0] [lindex $v 1] $f [lindex $i 0] [lindex $i 1]"
+        }
+        close $handle
+    }
+}
+
+test tian-3.1 {margin from the two tables of a probe} -body {
+    set folder [scratch_directory probe]
+    set freqs [log_grid 10.0 1.0e8 50]
+    write_probe_tables $folder $freqs {*}[probe_runs $freqs 1000.0 1.0e3 1.0e6 1.0e3 9.0e3]
+    set result [measure::probe_margin [file join $folder voltage.txt] [file join $folder current.txt]]
+    file delete -force $folder
+    dict get $result pm_deg
+} -match near -result [list [lindex [analytic_margin 900.0 1.0e3 1.0e6] 0] 1.0]
+
+test tian-3.2 {tables of a probe at other frequencies} -body {
+    set folder [scratch_directory probe]
+    set freqs [log_grid 10.0 1.0e8 50]
+    lassign [probe_runs $freqs 1000.0 1.0e3 1.0e6 1.0e3 9.0e3] vx1 ix1 vx2 ix2
+    write_probe_tables $folder $freqs $vx1 $ix1 $vx2 $ix2
+    set shifted [lmap f $freqs {expr {$f * 1.01}}]
+    set handle [open [file join $folder current.txt] w]
+    foreach f $shifted v $vx2 i $ix2 {
+        puts $handle "$f [lindex $v 0] [lindex $v 1] $f [lindex $i 0] [lindex $i 1]"
+    }
+    close $handle
+    set status [catch {measure::probe_margin [file join $folder voltage.txt] [file join $folder current.txt]} message]
+    file delete -force $folder
+    list $status $message
+} -match glob -result {1 *different frequency points*}
+
 cleanupTests

@@ -87,9 +87,10 @@ at ss_cold (four of forty samples under 30 dB at the four corners) and
 29.6 dB at ss_hot_low (two of ten). Without mismatch the least IRR is 30.2
 dB at ss_hot_low and 30.4 dB or more elsewhere. New device sizes reorder
 the kit's mismatch draws, and the same rows read 30.07 dB at the four
-corners one resize earlier, so the margin against 30 dB is a few tenths
-of a dB either way (40 samples at ss_hot on another seed gave 29.89 dB,
-sigma 0.21 dB). The dynamic range row is now met at the five corners of
+corners one resize earlier (`signoff run` of 2026-12-22 ended 19:23 UTC,
+extracted section), so the margin against 30 dB is a few tenths of a dB
+either way (40 samples at ss_hot on another seed gave 29.89 dB, sigma
+0.21 dB, in the runs behind design review finding 35). The dynamic range row is now met at the five corners of
 the sign-off run (60.1 dB at ss_cold), and it misses by 0.08 dB at the
 crossing ff_cold_high (`doc/crossings.rst`). Stretch rows are printed and gate nothing, and
 `doc/design_notes.rst` (Stretch IRR row, Where the trim lands) gives what
