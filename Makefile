@@ -55,7 +55,7 @@ CROSSINGS := ss_cold_low,ff_hot_low,ss_hot_low,ff_cold_high,ff_hot_high
 crossings: netlists layout
 	@mkdir -p build
 	@status=0; \
-	{ for bench in startup cmfb transconductor fc im3; do \
+	{ for bench in startup cmfb transconductor fc im3 wake; do \
 	    $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $(CROSSINGS) || status=1; \
 	  done; \
 	  $(SIGNOFF) sim crossings/crossings.toml headroom --schematic --corner $(CROSSINGS) || status=1; \

@@ -23,13 +23,13 @@ CLQP qoutp 0 1p
 CLQN qoutn 0 1p
 
 * filter as in invif, each cmfb tie opened by a probe
-XB vbn vbp vcm vdd 0 bias_gen
+XB vbn vbp vcm 0 vdd 0 bias_gen
 X1 iinp iinn qinp qinn i1p i1n q1p q1n i1cmfb_out i1cmfb_in q1cmfb_out q1cmfb_in trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
 X2 i1p i1n q1p q1n i2p i2n q2p q2n i2cmfb_out i2cmfb_in q2cmfb_out q2cmfb_in trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
 X3 i2p i2n q2p q2n ioutp ioutn qoutp qoutn i3cmfb_out i3cmfb_in q3cmfb_out q3cmfb_in trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
 CWBN vbn 0 1p
-CWBP vbp 0 1p
-CWCM vcm 0 0.5p
+CWBP vbp vdd 9p
+CWCM vcm 0 9p
 CWT0 trim0 0 0.5p
 CWT1 trim1 0 0.5p
 CWT2 trim2 0 0.5p

@@ -85,7 +85,7 @@ proc bench::under_test {} {
     variable dut
     switch -- $dut {
         invif {
-            set text "\nXF iinp iinn qinp qinn ioutp ioutn qoutp qoutn trim0 trim1 trim2 trim3 trim4 vdd 0 invif\n"
+            set text "\nXF iinp iinn qinp qinn ioutp ioutn qoutp qoutn trim0 trim1 trim2 trim3 trim4 0 vdd 0 invif\n"
             if {$bench::unloaded} {
                 return $text
             }
@@ -98,7 +98,7 @@ proc bench::under_test {} {
         }
         section {
             set text {
-XB vbn vbp vcm vdd 0 bias_gen
+XB vbn vbp vcm 0 vdd 0 bias_gen
 X1 iinp iinn qinp qinn ioutp ioutn qoutp qoutn i1cmfb i1cmfb q1cmfb q1cmfb trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
 
 * the next section, as the load, with the stage after it
@@ -134,7 +134,7 @@ proc bench::held_sections {code} {
         set phase [expr {[string index $pin end] eq "n" ? 180 : 0}]
         append text "VM$pin m$pin 0 dc 1.0 ac 0 $phase\nRS$pin m$pin $pin 1k\n"
     }
-    append text {XB vbn vbp vcm vdd 0 bias_gen
+    append text {XB vbn vbp vcm 0 vdd 0 bias_gen
 X1 iinp iinn qinp qinn s1ip s1in s1qp s1qn i1cmfb i1cmfb q1cmfb q1cmfb trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
 X2 s1ip s1in s1qp s1qn s2ip s2in s2qp s2qn i2cmfb i2cmfb q2cmfb q2cmfb trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
 X3 s2ip s2in s2qp s2qn s3ip s3in s3qp s3qn i3cmfb i3cmfb q3cmfb q3cmfb trim0 trim1 trim2 trim3 trim4 vcm vbn vbp vdd 0 complex_section
@@ -172,8 +172,8 @@ proc bench::load {} {
 # invif's estimated wire load on the lines that every section shares
 proc bench::wire_loads {} {
     return {CWBN vbn 0 1p
-CWBP vbp 0 1p
-CWCM vcm 0 0.5p
+CWBP vbp vdd 9p
+CWCM vcm 0 9p
 CWT0 trim0 0 0.5p
 CWT1 trim1 0 0.5p
 CWT2 trim2 0 0.5p

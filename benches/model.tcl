@@ -24,7 +24,7 @@ set transistors_band [model::irr_apart $transistors_response $fmin $fmax]
 set vdd [bench::vdd]
 set text "* loss resistor\n"
 append text ".include [bench::setting HEADER]\n.include [bench::setting NETLIST]\n"
-append text "VDD vdd 0 $vdd\nXB vbn vbp vcm vdd 0 bias_gen\n"
+append text "VDD vdd 0 $vdd\nXB vbn vbp vcm 0 vdd 0 bias_gen\n"
 append text "* buffer, so the holding sources draw nothing from the bias\nEHOLD hold 0 vcm 0 1\n"
 set segments [model::rl_segments [file join $bench::root netlist integrator.spice]]
 foreach line [model::rl_place $segments rp rn ""] {

@@ -13,7 +13,7 @@ RSIP sip iinp 1k
 RSIN sin iinn 1k
 RSQP sqp qinp 1k
 RSQN sqn qinn 1k
-XF iinp iinn qinp qinn ioutp ioutn qoutp qoutn 0 0 vdd vdd 0 vdd 0 invif
+XF iinp iinn qinp qinn ioutp ioutn qoutp qoutn 0 0 vdd vdd 0 0 vdd 0 invif
 CLIP ioutp 0 1p
 CLIN ioutn 0 1p
 CLQP qoutp 0 1p

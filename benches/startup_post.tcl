@@ -5,16 +5,10 @@ proc fail {message} {
     exit 1
 }
 
-foreach name {DIR TEMP} {
-    if {![info exists env(SIGNOFF_$name)]} {
-        fail "SIGNOFF_$name is not set; run this through signoff"
-    }
-}
-set res [expr {[info exists env(SIGNOFF_RES)] ? $env(SIGNOFF_RES) : ""}]
-
 if {[catch {
-    set rows [measure::read_table [file join $env(SIGNOFF_DIR) startup.txt] [expr {2 * [llength $startup::vectors]}]]
-    set result [startup::judge $rows $env(SIGNOFF_TEMP) $res]
+    set settings [measure::post_settings]
+    set rows [measure::read_table [file join [dict get $settings dir] startup.txt] [expr {2 * [llength $startup::vectors]}]]
+    set result [startup::judge $rows [dict get $settings temp] [dict get $settings res]]
 } message]} {
     fail $message
 }

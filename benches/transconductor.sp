@@ -1,7 +1,7 @@
 * transconductor unit
 .include build/netlist/transconductor.spice
 VDD vdd 0 {vdd}
-XB vbn vbp vcm vdd 0 bias_gen
+XB vbn vbp vcm 0 vdd 0 bias_gen
 EBUF vcm_buffered 0 vcm 0 1
 
 * circuit temperature for 4kT

@@ -20,11 +20,12 @@ moves with the product of resistance and capacitance. A 5-bit capacitor
 trim, shared by all twelve integrator output nodes, sets it back to 2 MHz.
 
 Every figure below names the run it comes from. "The sign-off run" is the
-whole ``signoff run`` of ``signoff/invif.toml`` that ended on 2026-12-22
-at 20:19 UTC (``make test``), in which all three sections are the drawn
+whole ``signoff run`` of ``signoff/invif.toml`` that ended on 2026-12-23
+at 00:32 UTC (``make test``), in which all three sections are the drawn
 section, extracted with its wiring capacitance, and bias_gen and the
-top-level netlist are schematics with estimated wire loads on the bias and
-trim lines. invif and complex_section were SIGNOFF PASS in that run, and
+top-level netlist are schematics with estimated loads on the bias and
+trim lines: wire, and on vbp and vcm 9 pF each, the decoupling budget of
+the drawn macro. invif and complex_section were SIGNOFF PASS in that run, and
 bias_gen and macro, which are not drawn yet, SIGNOFF OPEN with their one
 row each in ``signoff/pending``.
 
@@ -112,6 +113,11 @@ Pins
      - CMOS levels, 0 or vdd
      - trim code, trim0 the least significant bit. Code N adds N units of
        0.40 pF to each of the twelve output nodes.
+   * - pwdn
+     - in
+     - CMOS levels, 0 or vdd
+     - power-down, active high: every branch off (see Power-down). Tie it
+       to vss where the filter never sleeps.
    * - vdd
      - supply
      - 1.62 to 1.98 V
@@ -123,14 +129,14 @@ Pins
 
 The symbol for xschem is ``xschem/invif.sym``. It netlists as
 ``X... iinp iinn qinp qinn ioutp ioutn qoutp qoutn trim0 trim1 trim2 trim3
-trim4 vdd vss invif``, which is the port order of ``netlist/invif.spice``.
+trim4 pwdn vdd vss invif``, which is the port order of ``netlist/invif.spice``.
 It does not expand a schematic, so a testbench must include
 ``netlist/invif.spice`` and the cells below it. The output common mode
 above is the row output_cm of the startup bench on the extracted section.
-It reads at most 5.6 mV in the sign-off run without mismatch
-(ss_hot_low), 34.8 mV on the ten fixed-seed samples at the four corners
-(ss_cold, sample 8, row output_cm_mismatch) and 32.8 mV on ten samples at
-the crossings (ss_cold_low, ``make crossings`` of 2026-12-22).
+It reads at most 5.5 mV in the sign-off run without mismatch
+(ss_hot_low), 29.1 mV on the ten fixed-seed samples at the four corners
+(ss_cold, sample 8, row output_cm_mismatch) and 27.6 mV on ten samples at
+the crossings (ss_cold_low, ``make crossings`` of 2026-12-23).
 
 Operating conditions
 --------------------
@@ -221,7 +227,7 @@ constant-gm bias draws a current proportional to absolute temperature,
 and with the supply. The table gives the supply power after trim and, in
 parentheses, the supply current (tone bench on the extracted section,
 ``signoff sim signoff/invif.toml tone --corner tt --at
-temp=-20,27,37,45,85 --at vdd=1.62,1.8,1.98`` on 2026-12-22):
+temp=-20,27,37,45,85 --at vdd=1.62,1.8,1.98`` on 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -231,29 +237,103 @@ temp=-20,27,37,45,85 --at vdd=1.62,1.8,1.98`` on 2026-12-22):
      - 1.80 V
      - 1.98 V
    * - -20 C
-     - 1.55 mW (0.958 mA)
-     - 1.77 mW (0.981 mA)
-     - 1.98 mW (1.001 mA)
+     - 1.55 mW (0.959 mA)
+     - 1.77 mW (0.982 mA)
+     - 1.98 mW (1.002 mA)
    * - 27 C
-     - 1.74 mW (1.072 mA)
-     - 1.97 mW (1.094 mA)
-     - 2.21 mW (1.114 mA)
+     - 1.74 mW (1.073 mA)
+     - 1.97 mW (1.096 mA)
+     - 2.21 mW (1.115 mA)
    * - 37 C
-     - 1.78 mW (1.096 mA)
-     - 2.01 mW (1.118 mA)
-     - 2.25 mW (1.138 mA)
+     - 1.78 mW (1.098 mA)
+     - 2.02 mW (1.120 mA)
+     - 2.26 mW (1.139 mA)
    * - 45 C
-     - 1.81 mW (1.115 mA)
-     - 2.05 mW (1.137 mA)
-     - 2.29 mW (1.157 mA)
+     - 1.81 mW (1.117 mA)
+     - 2.05 mW (1.139 mA)
+     - 2.29 mW (1.158 mA)
    * - 85 C
-     - 1.96 mW (1.209 mA)
-     - 2.22 mW (1.231 mA)
-     - 2.48 mW (1.250 mA)
+     - 1.96 mW (1.210 mA)
+     - 2.22 mW (1.232 mA)
+     - 2.48 mW (1.251 mA)
 
 The specification's 2 mW holds at typical (tt, 1.80 V, 27 C). At 1.80 V
 the power passes 2 mW between 27 and 37 C, and at 1.98 V it is over 2 mW
 from 27 C up. A body-worn part runs at 30 to 37 C.
+
+Power-down
+----------
+
+pwdn high holds every branch of the macro off. Inside bias_gen it pulls
+the tails' bias vbn to vss and the core's pfet gates to vdd, holds the
+start-up off, pulls the loads' bias vbp to vss and opens the vcm
+reference's diode. pwdn low is the normal mode, in which every row holds.
+The supply current below is taken from the transient in the last 5 us of
+each 20 us sleep (the larger of two), not from an operating point. The
+wake is counted from pwdn's fall until, on averages over each period of a
+2 MHz positive-sequence tone at the inputs (150 mVpp), the supply current
+is within 2 % of its final value, vcm and every integrator's output common
+mode within 10 mV of theirs, every integrator's differential DC within
+10 mV of zero and its 2 MHz amplitude within 2 % of its final value (wake
+bench of the sign-off run, trim code 12):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_low
+   * - Supply current in power-down (uA)
+     - 0.023
+     - 0.036
+     - 0.022
+     - 0.018
+     - 0.033
+   * - Wake, the slower of two (us)
+     - 4.5
+     - 4.5
+     - 5.0
+     - 4.5
+     - 3.5
+   * - Back after a 50 ns pulse on pwdn, from its end (us)
+     - 3.45
+     - 3.45
+     - 3.95
+     - 3.45
+     - 2.45
+
+On the ten fixed-seed mismatch samples at ss_cold the wake takes at most
+5.0 us. After two sleeps the IRR at 2 MHz, each integrator's
+differential DC and each common mode read as after the supply ramp, to
+within 0.003 dB, 0.001 mV and 0.001 mV at every corner: a mode
+change leaves no latched state. At the crossings (``make crossings`` of
+2026-12-23) the current reaches 0.098 uA at ff, 1.98 V, 85 C with high
+passives, and 0.106 uA on one of ten samples there, the wake at most 7.0
+us (ff_cold_high, a sample); after 1 ms of sleep the current at ff,
+1.98 V, 85 C read 0.069 uA.
+
+- While powered down, the outputs are not driven to their common mode:
+  the loads hold every output, and vcm, at vdd with no current. The next
+  stage sees vdd at its inputs until the filter has woken, so wake the
+  filter first and the next stage after it.
+- The trim pins are not held inside the macro. An always-on source must
+  hold the code through power-down; the filter does not need a new trim
+  after a wake, and a code that falls back to 12 in sleep would leave
+  about 23 dB of IRR at ff_cold (design review, finding 42).
+- pwdn is a CMOS input between vss and vdd. After a 50 ns pulse the
+  filter is back within the time in the table.
+- The current keeps falling through a long sleep. A one-off variant of
+  the wake deck with a 1 ms sleep (tone off while asleep) read 0.0006 uA
+  at ss_cold and 0.0082 uA at ss_hot at its end, and the same wake, 5.0
+  and 4.5 us, as after a 20 us sleep in the same run (design notes,
+  Power-down). Sleeps of 50 ns, 20 us and 1 ms were simulated, none
+  between and none longer.
+- The decoupling on vbp and vcm slows the wake: ``netlist/invif.spice``
+  carries 9 pF on each, the budget for the drawn macro, and the figures
+  above include it.
 
 Output
 ------
@@ -269,7 +349,7 @@ ss_hot, against 7.1 % at 1 pF), the least IRR 30.1 dB and the gain -0.51
 to +0.76 dB.
 
 The differential output impedance of the I output after trim, with the
-inputs quiet and no load (zout bench, ``make zout`` of 2026-12-22 on the
+inputs quiet and no load (zout bench, ``make zout`` of 2026-12-23 on the
 extracted section), is:
 
 .. list-table::
@@ -282,20 +362,20 @@ extracted section), is:
      - ff_cold
      - ss_hot_low
    * - At 1.5 MHz (kohm, deg)
-     - 8.33, +12.1
-     - 9.70, +11.1
-     - 9.39, +11.2
+     - 8.32, +12.1
+     - 9.69, +11.1
+     - 9.38, +11.2
      - 7.14, +11.8
-     - 7.22, +10.7
+     - 7.21, +10.7
    * - At 2 MHz (kohm, deg)
-     - 10.5, -7.3
+     - 10.5, -7.2
      - 12.1, -8.0
-     - 11.7, -9.0
+     - 11.7, -8.9
      - 8.98, -8.8
-     - 8.97, -8.5
+     - 8.96, -8.5
    * - At 2.5 MHz (kohm, deg)
      - 10.6, -30.4
-     - 12.2, -30.6
+     - 12.2, -30.5
      - 11.6, -32.1
      - 8.87, -32.6
      - 8.96, -30.9
@@ -317,7 +397,7 @@ the project's own rows, with the least and greatest value over the corners
 and samples, the one with the least margin, and the corners and samples
 that the row covers. The netlist column says
 what the row's runs simulated, from the cells file that signoff wrote
-beside each deck. Every bench of the filter, the cmfb and startup decks
+beside each deck. Every bench of the filter, the cmfb, startup and wake decks
 included, ran on the extracted section, because signoff supplies the
 listed cells (the extracted section among them) to deck benches as well.
 signoff's own table says "on the schematic" for the filter's rows, because
@@ -376,7 +456,7 @@ Trim
 The centre frequency moves with R C over process and temperature. At
 code 11, which centres the filter at tt, it runs from 1.56 MHz at ss_hot
 to 2.68 MHz at ff_cold (fc_codes bench, ``signoff sim`` runs of
-2026-12-22 on the extracted section). The trim adds 0 to 31 units of
+2026-12-23 on the extracted section). The trim adds 0 to 31 units of
 0.40 pF to every integrator output node, so a higher code lowers the
 centre frequency. One code serves all twelve nodes, because the five
 trim pins are shared by the three sections.
@@ -433,24 +513,24 @@ as the midpoint of the -3 dB edges of the positive-sequence gain:
      - 26
      - 23
    * - I-path phase at 2 MHz at that code (deg)
-     - +3.98
-     - +0.68
-     - -3.10
-     - -0.48
-     - +3.18
+     - +4.03
+     - +0.75
+     - -3.06
+     - -0.45
+     - +3.25
    * - Centre frequency after trim (MHz)
-     - 2.023
-     - 2.004
+     - 2.024
+     - 2.005
      - 1.983
      - 2.000
      - 2.012
 
 The fc_codes bench sweeps the same filter at every code (see the plot
-below). In its runs of 2026-12-22 one code step moves the centre frequency
+below). In its runs of 2026-12-23 one code step moves the centre frequency
 by 1.4 to 3.6 % at the two codes on either side of 2 MHz, and by 1.3 to
 3.6 % over the whole range, the largest steps at the low codes. A trimmed
 part therefore lands within about half a step of 2 MHz. The largest error
-after trim in the sign-off run is 1.17 %, at tt.
+after trim in the sign-off run is 1.19 %, at tt.
 
 Model
 -----
@@ -514,7 +594,7 @@ At tt in the sign-off run it gave:
    * - Least IRR from 1.5 to 2.5 MHz, I output, model and transistors
      - 30.47 dB and 30.62 dB
    * - Least IRR from 1.5 to 2.5 MHz, Q output, model and transistors
-     - 30.63 dB and 30.78 dB
+     - 30.63 dB and 30.77 dB
 
 The same bench runs the model at the 101 points from 1.5 to 2.5 MHz where
 the transistors' irr runs are taken, and the row model_band holds the
@@ -560,7 +640,7 @@ Plots
 .. figure:: typ_response.png
 
    Gain of both sequences at tt after trim, from ``make typ`` on
-   2026-12-22 with the drawn section extracted. The positive sequence is
+   2026-12-23 with the drawn section extracted. The positive sequence is
    the wanted channel and the negative sequence the image. The same run
    read 37.2 dB of IRR at 2 MHz and 30.6 dB at least from 1.5 to 2.5 MHz.
 
@@ -574,16 +654,16 @@ Plots
 
    Least IRR from 1.5 to 2.5 MHz of each of the ten fixed-seed mismatch
    samples at each corner, from the irr_mismatch row of the sign-off run.
-   Every sample meets the 25 dB limit. The worst is 29.4 dB (ss_cold,
-   sample 2), and four of forty are under the 30 dB stretch row. At
-   ss_hot_low, where the row irr_stretch_crossing takes ten samples of its
-   own, the worst is 29.6 dB (sample 2).
+   Every sample meets the 25 dB limit and the 30 dB stretch row. The
+   worst is 30.07 dB (ss_cold, sample 6). At ss_hot_low, where the row
+   irr_stretch_crossing takes ten samples of its own, the worst is 29.86
+   dB (sample 7), one of ten under 30 dB.
 
 .. figure:: fc_codes.png
 
    Centre frequency of the untrimmed filter at every trim code and
    corner, from the fc_codes bench (``make fc-codes``, ``signoff sim`` runs
-   of 2026-12-22 on the extracted section). 2 MHz lies inside the range at
+   of 2026-12-23 on the extracted section). 2 MHz lies inside the range at
    every corner.
 
 .. figure:: layout.png

@@ -941,3 +941,84 @@ and it was not tried. The benches now print the pick's phase
 (trim_phase_deg) beside the IRR figures, so where a part lands is on
 every record. The stretch row at ss_hot_low is printed as its run reads
 (see Output common mode under mismatch for the run).
+
+Power-down
+----------
+
+The pin pwdn reaches every branch through bias_gen alone (architecture,
+Power-down): MXN pulls vbn to vss, MXP pulls the core's pfet gate line pd
+to vdd, and the start-up pull-up MS1 takes pwdn on its gate while MXS
+clamps su. The sections are unchanged. The estimated loads of
+``netlist/invif.spice`` carry the decoupling budget that the wake allows,
+9 pF on vbp (to vdd, whose gates it biases) and 9 pF on vcm, about 3 pF a
+section each, and every bench that builds the filter itself carries the
+same.
+
+The wake bench (``benches/wake.sp``, judged by ``lib/wake.tcl``) opens
+with the start-up bench's supply ramp, takes both sequences of a 2 MHz
+tone, sleeps 20 us twice, takes both sequences again and ends with a 50 ns
+pulse on pwdn. Each quantity is averaged over each tone period: the supply
+current, vcm and each output common mode must settle as in the start-up
+bench, each differential output's DC lie within 10 mV of zero and its
+2 MHz amplitude within 2 % of its final value. The attempts, each a run of
+the wake bench on the extracted sections:
+
+1. vbp left floating, as the plan allowed. In power-down the supply drew
+   2.8 uA at ss_cold: vbp drifted low, so the replica's load MRF pulled X
+   to vdd, and RX (200 kohm) fed vcm, which the vcm diode MNV held at
+   0.85 V (``signoff sim`` of the deck with ``wake`` at ss_cold,
+   2026-12-22 22:33 UTC).
+2. MXB holding vbp at vdd. The current fell to 0.11 to 0.15 uA after
+   20 us of sleep at tt, ss_hot, ss_cold and ff_cold, and it was still
+   falling as 1/t: with the loads and tails off, each cmfb's diode MPD
+   charges vcmfb through its own subthreshold current, and MC copies it
+   into the output nodes, which crept up by 0.5 mV/us (0.115 uA at
+   ss_cold, 0.153 at ss_hot, 0.037 at ss_hot_low). On wake vbp must fall
+   1.4 V at ss_cold. With the servo's 1:1 output it fell 0.11 V/us in the
+   start-up bench (1.2 uA into 11 pF), about 12 us for the whole swing,
+   so the output mirrors went to 4:1 first. The wake then read 4.5 to
+   6.5 us (ss_cold the slowest), but the servo's margin fell to 57.8 to
+   63.0 degrees over the five corners (72 to 81 before, with 1:1 mirrors
+   and 1 pF on vbp).
+3. MXB holding vbp at vss, and MXV opening the foot of the vcm diode. The
+   loads now hold every output and X at vdd, RX carries nothing because
+   vcm rests at vdd too, and no branch has a drain to charge. The current
+   read 0.02 uA at ss_cold after 20 us. On wake vbp rises only to its
+   operating value (0.26 V at ss_cold, 0.59 V at ff_cold), and vcm falls
+   from vdd through MNV. With the servo's output mirrors at 2:1 the wake
+   read 5.0 us at ss_cold, against 4.5 us at 4:1, and the servo's margin
+   is 79 to 81 degrees (servo bench at tt, ss_hot and ff_cold for 1:1,
+   2:1 and 3:1: 84, 79 and 70 degrees at tt).
+
+The design keeps attempt 3 with 2:1 mirrors. In ``make test`` of
+2026-12-23 (invif run ended 00:32 UTC) the power-down current reads 0.018
+to 0.036 uA at the five corners (ss_hot the greatest), the wake 3.5 to
+5.0 us (ss_cold the slowest) and 5.0 us on the worst of ten samples at
+ss_cold, the recovery from a 50 ns pulse 2.45 to 3.95 us, and after the
+second wake the IRR moves by at most 0.003 dB, the differential DC by
+0.001 mV and the common modes by less than 0.001 mV. The planted fault
+(MS1's gate at vss, so the pull-up stays on against MXS in power-down)
+draws 0.79 to 2.35 uA and fails the current row at every corner. The
+supply ramp's start-up now takes 8.3 us at ss_cold (9.9 us on the worst
+sample), where it took 1.8 us with 1 pF on vbp and 0.5 pF on vcm, and the
+supply power at tt is 1.972 mW. At the crossings the current reaches
+0.098 uA at ff, 1.98 V, 85 C (0.106 uA on one of ten samples); see
+``crossings.rst``.
+
+A sleep of a receiver lasts most of a second, far past the bench's
+20 us. A one-off variant of ``benches/wake.sp`` slept 1 ms with the tone
+off, then 20 us with it on (step up to 200 ns; ``signoff sim`` at ss_cold
+and ss_hot, 2026-12-23). At the end of the 1 ms the supply drew 0.0006 uA
+at ss_cold and 0.0082 uA at ss_hot, against 0.022 and 0.036 uA after
+20 us, and both wakes read 5.0 us at ss_cold and 4.5 us at ss_hot (judged
+by a one-off script with lib/wake.tcl's bands and windows). The
+bias lines rest at the rails, and in these runs the wake did not depend
+on the sleep's length. The variant is not part of CI.
+
+The outputs do not float in power-down: the loads hold them at vdd while
+the tails are off, so the next stage sees vdd at its inputs until the
+filter wakes. vcm rests at vdd as well.
+
+The deck's step is at most 20 ns (25 points a period) with reltol 1e-4.
+At ss_cold it read the same wake times and currents as at 10 ns and 5 ns,
+and IRR at 2 MHz within 0.05 dB, in half the time of 10 ns.

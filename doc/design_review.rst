@@ -370,8 +370,8 @@ Review of the repaired section
 
 The section with the redrawn array was read again against the rows that
 run mismatch samples, the trim rule and the model sweep. Findings 30 to
-34 and 38 to 42 concern the self-trim and power-down plans and come with
-that work.
+34 concern the self-trim plan and come with that work; findings 38 to 42,
+on the power-down plan, are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -427,3 +427,69 @@ that work.
      - The sweep draws a common and a differential part with the spreads
        and correlation of the ten samples at ss_hot (-0.999).
      - ``tests/model_draw.test`` and ``doc/model_sweep.rst``.
+
+
+Review of the power-down plan
+-----------------------------
+
+The power-down plan was read with the specification, the whole plan and
+the bias generator, transconductor, cmfb, netlists and start-up bench of
+the time, by reading and hand arithmetic. Its findings and what the
+built power-down does with them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 38
+     - The planted fault could not be caught: most single slips in the
+       power-down devices draw picoamps, and only the start-up left free
+       draws current.
+     - serious
+     - The planted fault leaves the start-up's pull-up MS1 on in
+       power-down (its gate at vss), and the power-down current row is
+       0.1 uA.
+     - Row pwdn_current at every corner; the fault
+       ``tests/faults/startup_free_pwdn.patch``, caught by it at all five corners
+       (0.79 to 2.35 uA, ``make test`` of 2026-12-23).
+   * - 39
+     - A wake judged as the start-up bench judges it cannot pass with a
+       tone on: the tone swings each differential output by 75 mV.
+     - serious
+     - The wake is judged on averages over each tone period: supply
+       current, vcm and each common mode settled, each differential DC
+       within 10 mV of zero, each 2 MHz amplitude within 2 % of its
+       final value (``lib/wake.tcl``).
+     - Rows wake (every corner), wake_mismatch (ten samples at ss_cold)
+       and wake_pulse; ``tests/wake.test`` on a recorded table.
+   * - 40
+     - The IRR after the wake had no reference, and a DC offset vanishes
+       from a 2 MHz correlation.
+     - serious
+     - The deck opens with the supply ramp and takes both sequences after
+       it and after the second wake; the offsets and common modes are
+       compared as period averages.
+     - Rows wake_irr (0.2 dB), wake_offset (1 mV) and wake_cm (5 mV) at
+       every corner.
+   * - 41
+     - Decoupling drawn later could break the wake.
+     - serious
+     - ``netlist/invif.spice`` carries 9 pF on vbp and 9 pF on vcm, the
+       whole budget, and so does every bench that builds the filter. With
+       that load the servo's 1:1 output slewed vbp too slowly from vdd,
+       so vbp is held at vss in power-down (it rises 0.26 to 0.59 V on
+       wake) and the servo's output mirrors are 2:1.
+     - Every row of the run, the wake rows among them.
+   * - 42
+     - "No re-trim after a wake" holds only if the trim pins survive the
+       sleep.
+     - serious
+     - The datasheet (Power-down) states that an always-on source holds
+       the trim pins through power-down.
+     - Not covered yet: trim_search's testbench case in which the code
+       survives a pwdn cycle comes with the self-trim work.

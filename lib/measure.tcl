@@ -5,6 +5,18 @@ namespace eval measure {
     variable largest 1.7976931348623157e308
 }
 
+# A post script's settings from signoff's environment: its run folder,
+# the temperature and the resistor corner (empty when typical)
+proc measure::post_settings {} {
+    foreach name {DIR TEMP} {
+        if {![info exists ::env(SIGNOFF_$name)]} {
+            error "SIGNOFF_$name is not set; run this through signoff"
+        }
+    }
+    set res [expr {[info exists ::env(SIGNOFF_RES)] ? $::env(SIGNOFF_RES) : ""}]
+    return [dict create dir $::env(SIGNOFF_DIR) temp $::env(SIGNOFF_TEMP) res $res]
+}
+
 # Input checks
 
 proc measure::number {value what} {

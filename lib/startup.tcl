@@ -11,7 +11,7 @@ namespace eval startup {
 
     # Supply current of the whole filter at 27 C with nominal resistors:
     # 18 units of 53 uA, 6 cmfb of 2 core currents, and in bias_gen the core,
-    # vcm, the vbp servo's replica and amplifier (6.2 core currents) and the
+    # vcm, the vbp servo's replica and amplifier (6.3 core currents) and the
     # start-up leg, with a core current of 5.4 uA.
     variable idd_design 1.06e-3
     variable idd_window 0.25

@@ -88,7 +88,7 @@ set schematic [file join $cases invif_symbol.sch]
 
 test symbol-1.1 {the macro's .subckt line is read} -body {
     llength [subckt_ports [file join $root netlist invif.spice] invif]
-} -result 15
+} -result 16
 
 test symbol-1.2 {instance line lists the nets in .subckt order} -body {
     set line [instance [netlist $schematic [list [file join $root xschem]]] x1]

@@ -4,6 +4,19 @@ K {}
 V {}
 S {}
 E {}
+T {Power-down (pwdn high; MIP/MIN make pwdn_b, minimum size, about 20 fF of load)
+MXN pulls vbn to vss: every tail, cmfb and servo tail off. W=1 L=0.5 adds
+about 2 fF to vbn, and off it leaks far less than the core's 5 uA; its 3 kohm
+empties vbn in tens of ns.
+MXP pulls pd to vdd: MP1..MP3 off, so the core and the vcm branch carry nothing.
+MS1's gate is pwdn, so the start-up pull-up is off, and MXS (minimum) clamps su:
+MS2 cannot fight the held core.
+MXB pulls vbp to vss: the loads hold every output, and MRF holds X, at vdd with
+no current. Left floating, vbp let MRF feed RX and the vcm diode (2.8 uA); held
+at vdd, the cmfb diodes' subthreshold tail still drew 0.11 uA after 20 us and
+vbp slewed 1.4 V on wake. At vss it rises 0.26 to 0.6 V on wake.
+MXV opens the vcm diode's foot so that RX carries nothing and vcm rests at vdd;
+W=10 L=0.5 is about 170 ohm in series with RV's 69 kohm.} 5600 -1100 0 0 0.3 0.3 {}
 T {Start-up
 MS1 is a weak pull-up (L=8; L=20 has no valid model bin
 at ss -20 C). MS2 pulls pd down while su is high, and MS3
@@ -18,7 +31,9 @@ half, sits at vcm. The replica carries one tail finger of the
 unit (MN3, same L and finger width) so its tail tracks MT at
 every corner. MRC sees cref, the cmfb's output at balance, so
 each cmfb only corrects its own integrator's mismatch.
-RX loads X for the loop's second pole, about 200 kohm.} 2000 -1300 0 0 0.3 0.3 {}
+RX loads X for the loop's second pole, about 200 kohm.
+MOP3 and MON2 mirror MOP1 and MON1 2:1, so vbp slews twice as fast
+on wake; 4:1 left 58 degrees of margin with 9 pF on vbp, 2:1 leaves 79.} 2000 -1300 0 0 0.3 0.3 {}
 T {cmfb at balance
 MRT..MRD copy one cmfb with its inputs at vcm: one tail,
 both pair halves, the mirrors and the diode into the loads.
@@ -34,7 +49,7 @@ N 760 -640 1040 -640 {lab=vdd}
 N 1040 -640 1320 -640 {lab=vdd}
 N 1320 -640 1760 -640 {lab=vdd}
 N 200 -640 200 -570 {lab=vdd}
-N 140 -540 160 -540 {lab=vss}
+N 140 -540 160 -540 {lab=pwdn}
 N 200 -540 290 -540 {lab=vdd}
 N 200 -510 200 -440 {lab=su}
 N 200 -440 200 -370 {lab=su}
@@ -82,7 +97,7 @@ N 1760 -340 1850 -340 {lab=vss}
 N 1760 -310 1760 -280 {lab=rv}
 N 1760 -280 1760 -250 {lab=rv}
 N 1710 -220 1740 -220 {lab=vss}
-N 1760 -190 1760 -160 {lab=vss}
+N 1760 -190 1760 -160 {lab=rvs}
 N 2080 10 2080 -20 {lab=rt}
 N 2080 70 2080 100 {lab=vss}
 N 2040 40 2010 40 {lab=vbn}
@@ -233,13 +248,42 @@ N 5220 -210 5220 -240 {lab=vbp}
 N 5220 -150 5220 -120 {lab=vss}
 N 5180 -180 5150 -180 {lab=om}
 N 5220 -180 5270 -180 {lab=vss}
+N 5720 -430 5720 -460 {lab=vdd}
+N 5720 -370 5720 -340 {lab=pwdn_b}
+N 5680 -400 5650 -400 {lab=pwdn}
+N 5720 -400 5770 -400 {lab=vdd}
+N 5720 -210 5720 -240 {lab=pwdn_b}
+N 5720 -150 5720 -120 {lab=vss}
+N 5680 -180 5650 -180 {lab=pwdn}
+N 5720 -180 5770 -180 {lab=vss}
+N 5970 -210 5970 -240 {lab=vbn}
+N 5970 -150 5970 -120 {lab=vss}
+N 5930 -180 5900 -180 {lab=pwdn}
+N 5970 -180 6020 -180 {lab=vss}
+N 5970 -430 5970 -460 {lab=vdd}
+N 5970 -370 5970 -340 {lab=pd}
+N 5930 -400 5900 -400 {lab=pwdn_b}
+N 5970 -400 6020 -400 {lab=vdd}
+N 6220 -210 6220 -240 {lab=su}
+N 6220 -150 6220 -120 {lab=vss}
+N 6180 -180 6150 -180 {lab=pwdn}
+N 6220 -180 6270 -180 {lab=vss}
+N 6470 -210 6470 -240 {lab=vbp}
+N 6470 -150 6470 -120 {lab=vss}
+N 6430 -180 6400 -180 {lab=pwdn}
+N 6470 -180 6520 -180 {lab=vss}
+N 2000 -130 2000 -160 {lab=rvs}
+N 2000 -70 2000 -40 {lab=vss}
+N 1960 -100 1930 -100 {lab=pwdn_b}
+N 2000 -100 2050 -100 {lab=vss}
 C {opin.sym} -300 -760 0 0 {name=p1 lab=vbn sim_pinnumber=1}
 C {opin.sym} -300 -730 0 0 {name=p2 lab=vbp sim_pinnumber=2}
 C {opin.sym} -300 -700 0 0 {name=p3 lab=vcm sim_pinnumber=3}
-C {iopin.sym} -300 -670 0 0 {name=p4 lab=vdd sim_pinnumber=4}
-C {iopin.sym} -300 -640 0 0 {name=p5 lab=vss sim_pinnumber=5}
+C {ipin.sym} -300 -670 0 0 {name=p6 lab=pwdn sim_pinnumber=4}
+C {iopin.sym} -300 -640 0 0 {name=p4 lab=vdd sim_pinnumber=5}
+C {iopin.sym} -300 -610 0 0 {name=p5 lab=vss sim_pinnumber=6}
 C {lab_pin.sym} 120 -640 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 140 -540 0 0 {name=l2 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 140 -540 0 0 {name=l2 sig_type=std_logic lab=pwdn}
 C {lab_pin.sym} 290 -540 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 -440 0 0 {name=l4 sig_type=std_logic lab=su}
 C {lab_pin.sym} 140 -340 0 0 {name=l5 sig_type=std_logic lab=vbn}
@@ -264,7 +308,7 @@ C {lab_pin.sym} 1760 -440 0 1 {name=l30 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1850 -340 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1760 -280 0 0 {name=l32 sig_type=std_logic lab=rv}
 C {lab_pin.sym} 1710 -220 0 0 {name=l33 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1760 -160 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1760 -160 0 1 {name=l34 sig_type=std_logic lab=rvs}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -340 0 1 {name=MN1
 W=6
 L=1
@@ -908,9 +952,9 @@ C {lab_pin.sym} 5020 -340 0 1 {name=l232 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 4950 -400 0 0 {name=l233 sig_type=std_logic lab=o2}
 C {lab_pin.sym} 5070 -400 0 1 {name=l234 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 5200 -400 0 0 {name=MOP3
-W=8
+W=16
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -962,9 +1006,9 @@ C {lab_pin.sym} 5420 -120 0 1 {name=l244 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5350 -180 0 0 {name=l245 sig_type=std_logic lab=om}
 C {lab_pin.sym} 5470 -180 0 1 {name=l246 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 5200 -180 0 0 {name=MON2
-W=6
+W=12
 L=1
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -979,3 +1023,129 @@ C {lab_pin.sym} 5220 -240 0 1 {name=l247 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 5220 -120 0 1 {name=l248 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5150 -180 0 0 {name=l249 sig_type=std_logic lab=om}
 C {lab_pin.sym} 5270 -180 0 1 {name=l250 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5700 -400 0 0 {name=MIP
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5720 -460 0 1 {name=lpd1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5720 -340 0 1 {name=lpd2 sig_type=std_logic lab=pwdn_b}
+C {lab_pin.sym} 5650 -400 0 0 {name=lpd3 sig_type=std_logic lab=pwdn}
+C {lab_pin.sym} 5770 -400 0 1 {name=lpd4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 5700 -180 0 0 {name=MIN
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5720 -240 0 1 {name=lpd5 sig_type=std_logic lab=pwdn_b}
+C {lab_pin.sym} 5720 -120 0 1 {name=lpd6 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5650 -180 0 0 {name=lpd7 sig_type=std_logic lab=pwdn}
+C {lab_pin.sym} 5770 -180 0 1 {name=lpd8 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 5950 -180 0 0 {name=MXN
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5970 -240 0 1 {name=lpd9 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 5970 -120 0 1 {name=lpd10 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5900 -180 0 0 {name=lpd11 sig_type=std_logic lab=pwdn}
+C {lab_pin.sym} 6020 -180 0 1 {name=lpd12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5950 -400 0 0 {name=MXP
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 5970 -460 0 1 {name=lpd13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 5970 -340 0 1 {name=lpd14 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 5900 -400 0 0 {name=lpd15 sig_type=std_logic lab=pwdn_b}
+C {lab_pin.sym} 6020 -400 0 1 {name=lpd16 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 6200 -180 0 0 {name=MXS
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6220 -240 0 1 {name=lpd17 sig_type=std_logic lab=su}
+C {lab_pin.sym} 6220 -120 0 1 {name=lpd18 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6150 -180 0 0 {name=lpd19 sig_type=std_logic lab=pwdn}
+C {lab_pin.sym} 6270 -180 0 1 {name=lpd20 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 6450 -180 0 0 {name=MXB
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 6470 -240 0 1 {name=lpd21 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 6470 -120 0 1 {name=lpd22 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6400 -180 0 0 {name=lpd23 sig_type=std_logic lab=pwdn}
+C {lab_pin.sym} 6520 -180 0 1 {name=lpd24 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 -100 0 0 {name=MXV
+W=10
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2000 -160 0 1 {name=lpd25 sig_type=std_logic lab=rvs}
+C {lab_pin.sym} 2000 -40 0 1 {name=lpd26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1930 -100 0 0 {name=lpd27 sig_type=std_logic lab=pwdn_b}
+C {lab_pin.sym} 2050 -100 0 1 {name=lpd28 sig_type=std_logic lab=vss}

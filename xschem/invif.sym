@@ -51,11 +51,14 @@ T {trim3} 6 134 1 1 0.2 0.2 {}
 L 4 40 140 40 160 {}
 B 5 37.5 157.5 42.5 162.5 {name=trim4 dir=in sim_pinnumber=13}
 T {trim4} 46 134 1 1 0.2 0.2 {}
+L 4 -220 120 -200 120 {}
+B 5 -222.5 117.5 -217.5 122.5 {name=pwdn dir=in sim_pinnumber=14}
+T {pwdn} -195 116 0 0 0.2 0.2 {}
 L 4 0 -160 0 -140 {}
-B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout sim_pinnumber=14}
+B 5 -2.5 -162.5 2.5 -157.5 {name=vdd dir=inout sim_pinnumber=15}
 T {vdd} 4 -136 0 0 0.2 0.2 {}
 L 4 120 140 120 160 {}
-B 5 117.5 157.5 122.5 162.5 {name=vss dir=inout sim_pinnumber=15}
+B 5 117.5 157.5 122.5 162.5 {name=vss dir=inout sim_pinnumber=16}
 T {vss} 126 134 1 1 0.2 0.2 {}
 T {@symname} 0 -12 0 0 0.4 0.4 {hcenter=true}
 T {@name} 200 -160 0 1 0.25 0.25 {}

@@ -19,5 +19,6 @@ C {ipin.sym} -80 160 3 0 {name=p10 lab=n_trim1}
 C {ipin.sym} -40 160 3 0 {name=p11 lab=n_trim2}
 C {ipin.sym} 0 160 3 0 {name=p12 lab=n_trim3}
 C {ipin.sym} 40 160 3 0 {name=p13 lab=n_trim4}
+C {ipin.sym} -220 120 0 0 {name=p16 lab=n_pwdn}
 C {iopin.sym} 0 -160 3 0 {name=p14 lab=n_vdd}
 C {iopin.sym} 120 160 1 0 {name=p15 lab=n_vss}

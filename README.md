@@ -29,51 +29,61 @@ sets the centre frequency.
 
 ## Results
 
-From `make test` on 2026-12-22, whose `signoff run` of `signoff/invif.toml`
-ended at 20:19 UTC (16 min 15 s for the whole `make test` on 8 cores).
-invif and complex_section are SIGNOFF PASS. bias_gen and macro are
-SIGNOFF OPEN, because neither is drawn yet and each has its one row in
-`signoff/pending`. Every section of the filter is the drawn section,
-extracted with its wiring capacitance (`make layout`). bias_gen, the
-top-level netlist and its estimated wire loads on the bias and trim lines
-are schematic, which is why signoff labels the filter's rows "on the
-schematic". The worst case over tt, ss_hot, ss_cold, ff_cold and the
-crossing ss_hot_low (see `doc/crossings.rst`) is shown. Mismatch rows take
-ten fixed-seed samples at each of the first four corners, and one stretch
-row of the project's own takes ten at ss_hot_low.
+From `make test` on 2026-12-23, whose `signoff run` of `signoff/invif.toml`
+ended at 00:32 UTC (32 min 17 s for the whole `make test` on 8 cores, run
+beside `make crossings`; see `doc/design_notes.rst`, Run time, for the
+time of `.ci/run` alone). invif and complex_section are SIGNOFF PASS.
+bias_gen and macro are SIGNOFF OPEN, because neither is drawn yet and each
+has its one row in `signoff/pending`. Every section of the filter is the
+drawn section, extracted with its wiring capacitance (`make layout`).
+bias_gen, the top-level netlist and its estimated loads are schematic,
+which is why signoff labels the filter's rows "on the schematic"; the
+loads carry wire capacitance on the bias and trim lines and the
+decoupling budget of 9 pF on vbp and on vcm. The worst case over tt,
+ss_hot, ss_cold, ff_cold and the crossing ss_hot_low (see
+`doc/crossings.rst`) is shown. Mismatch rows take ten fixed-seed samples
+at each of the first four corners, and rows of the project's own take ten
+at ss_hot_low and at ss_cold.
 
 | Row | Limit | Worst | Where | Covers |
 |---|---|---|---|---|
 | IRR of a 2 MHz tone, transient, after trim | at least 25 dB | 36.3 dB | ss_hot_low | five corners |
-| Passband gain at 2 MHz | -1.5 to 1.5 dB | -0.45 to +0.82 dB | ss_hot_low, ff_cold | five corners |
+| Passband gain at 2 MHz | -1.5 to 1.5 dB | -0.47 to +0.82 dB | ss_hot_low, ff_cold | five corners |
 | Least IRR, 1.5 to 2.5 MHz | at least 25 dB | 30.2 dB | ss_hot_low | five corners |
-| Least IRR, 1.5 to 2.5 MHz, mismatch | at least 25 dB | 29.4 dB | ss_cold, sample 2 | ten samples at each of the first four |
-| Stretch: the same, at least 30 dB | at least 30 dB | 29.4 dB (missed) | ss_cold, sample 2 | ten samples at each of the first four |
-| Centre frequency error after trim | at most 3 % | 1.17 % | tt | five corners |
-| Trim reach past 2 MHz | at least 0 % | 7.1 % | ss_hot | five corners |
+| Least IRR, 1.5 to 2.5 MHz, mismatch | at least 25 dB | 30.1 dB | ss_cold, sample 6 | ten samples at each of the first four |
+| Stretch: the same, at least 30 dB | at least 30 dB | 30.07 dB (met) | ss_cold, sample 6 | ten samples at each of the first four |
+| Centre frequency error after trim | at most 3 % | 1.19 % | tt | five corners |
+| Trim reach past 2 MHz | at least 0 % | 7.1 % | ff_cold | five corners |
 | In-band IM3, 1.9 and 2.1 MHz, 150 mVpp each | at most -40 dBc | -42.8 dBc | ss_cold | five corners |
 | Input-referred noise, 1.5 to 2.5 MHz | at most 80 uVrms | 76.7 uVrms | ss_hot | five corners |
 | Supply power | at most 2 mW | 1.97 mW | tt | tt |
 | Stretch: dynamic range | at least 60 dB | 60.1 dB (met) | ss_cold | five corners |
-| CMFB phase margin | at least 55 deg | 62.2 deg | ff_cold | five corners |
-| Start-up after the supply ramp | at most 50 us | 1.8 us | ss_cold | five corners |
+| CMFB phase margin | at least 55 deg | 62.1 deg | ff_cold | five corners |
+| Start-up after the supply ramp | at most 50 us | 8.3 us | ss_cold | five corners |
 | Model against transistors, IRR at 2 MHz | at most 2 dB | 0.013 dB | tt | tt |
-| One section alone, least IRR, mismatch at tt | at least 8.34 dB | 10.2 dB | tt, sample 1 | ten samples at tt |
+| One section alone, least IRR, mismatch at tt | at least 8.34 dB | 10.2 dB | tt, sample 9 | ten samples at tt |
 
 The project adds rows of its own to the same runs:
 
 | Row | Limit | Worst | Where | Covers |
 |---|---|---|---|---|
-| One section alone, least IRR, mismatch at every corner | at least 8.34 dB | 10.1 dB | ss_hot, sample 2 | ten samples at each of the first four |
+| One section alone, least IRR, mismatch at every corner | at least 8.34 dB | 10.1 dB | ss_cold, sample 6 | ten samples at each of the first four |
 | Uncancelled I-to-Q coupling of the array, codes 0, 3, 12 and 31 | at most 25 fF | 5.2 fF | code 0 | the extraction, MIM at typical |
 | Trim reach with 2 pF on each output | at least 0 % | 4.3 % | ss_hot | five corners |
 | Least IRR with 2 pF on each output | at least 25 dB | 30.1 dB | ss_hot | five corners |
-| Passband gain with 2 pF on each output | -1.5 to 1.5 dB | -0.51 to +0.76 dB | ss_hot_low, ff_cold | five corners |
-| Output common mode against vcm after start-up | at most 40 mV | 5.6 mV | ss_hot_low | five corners |
-| The same, mismatch | at most 40 mV | 34.8 mV | ss_cold, sample 8 | ten samples at each of the first four |
-| Start-up after the supply ramp, mismatch | at most 50 us | 4.0 us | ss_cold, sample 2 | ten samples at each of the first four |
-| Phase margin of the servo that sets vbp | at least 55 deg | 72.1 deg | tt | five corners |
-| Stretch: least IRR, mismatch at ss_hot_low, at least 30 dB | at least 30 dB | 29.6 dB (missed) | ss_hot_low, sample 2 | ten samples at ss_hot_low |
+| Passband gain with 2 pF on each output | -1.5 to 1.5 dB | -0.53 to +0.76 dB | ss_hot_low, ff_cold | five corners |
+| Output common mode against vcm after start-up | at most 40 mV | 5.5 mV | ss_hot_low | five corners |
+| The same, mismatch | at most 40 mV | 29.1 mV | ss_cold, sample 8 | ten samples at each of the first four |
+| Start-up after the supply ramp, mismatch | at most 50 us | 9.9 us | ss_cold, sample 9 | ten samples at each of the first four |
+| Phase margin of the servo that sets vbp | at least 55 deg | 78.7 deg | ff_cold | five corners |
+| Supply current in power-down | at most 0.1 uA | 0.036 uA | ss_hot | five corners |
+| Wake after 20 us of power-down, the slower of two | at most 10 us | 5.0 us | ss_cold | five corners |
+| The same, mismatch | at most 10 us | 5.0 us | ss_cold, sample 1 | ten samples at ss_cold |
+| Back after a 50 ns pulse on pwdn | at most 10 us | 3.95 us | ss_cold | five corners |
+| IRR at 2 MHz after the second wake against after the ramp | at most 0.2 dB | 0.003 dB | tt | five corners |
+| Differential DC after the second wake against after the ramp | at most 1 mV | 0.001 mV | tt | five corners |
+| Common mode after the second wake against after the ramp | at most 5 mV | 0.000 mV | tt | five corners |
+| Stretch: least IRR, mismatch at ss_hot_low, at least 30 dB | at least 30 dB | 29.9 dB (missed) | ss_hot_low, sample 7 | ten samples at ss_hot_low |
 | Model against transistors over the band, I and Q apart | at most 0.3 dB | 0.22 dB | tt | tt and ss_hot |
 
 The drawn section passes the kit's DRC (Magic and KLayout) with no error
@@ -82,19 +92,25 @@ same run). The noise figure is the I output's noise over the wanted
 channel's gain. For equal independent noise on both inputs the figure is
 sqrt(2) larger (108 uVrms at ss_hot).
 
-Neither stretch IRR row is met in this run. The worst of ten reads 29.4 dB
-at ss_cold (four of forty samples under 30 dB at the four corners) and
-29.6 dB at ss_hot_low (two of ten). Without mismatch the least IRR is 30.2
-dB at ss_hot_low and 30.4 dB or more elsewhere. New device sizes reorder
-the kit's mismatch draws, and the same rows read 30.07 dB at the four
-corners one resize earlier (`signoff run` of 2026-12-22 ended 19:23 UTC,
-extracted section), so the margin against 30 dB is a few tenths of a dB
-either way (40 samples at ss_hot on another seed gave 29.89 dB, sigma
-0.21 dB, in the runs behind design review finding 35). The dynamic range row is now met at the five corners of
-the sign-off run (60.1 dB at ss_cold), and it misses by 0.08 dB at the
-crossing ff_cold_high (`doc/crossings.rst`). Stretch rows are printed and gate nothing, and
-`doc/design_notes.rst` (Stretch IRR row, Where the trim lands) gives what
-each step towards 30 dB bought.
+The stretch IRR row of the specification is met in this run: the worst of
+ten at the four corners reads 30.07 dB (ss_cold, sample 6). The project's
+stretch row at ss_hot_low is not: 29.86 dB on sample 7, one of ten under
+30 dB. Without mismatch the least IRR is 30.2 dB at ss_hot_low and 30.4 dB
+or more elsewhere. The power-down work added devices to bias_gen, which
+reorders the kit's mismatch draws: the same design read 29.43 dB at the
+four corners before it (`signoff run` of 2026-12-22 ended 20:19 UTC) and
+30.07 dB one resize earlier (ended 19:23 UTC), so the margin against 30 dB
+is a few tenths of a dB either way (40 samples at ss_hot on another seed
+gave 29.89 dB, sigma 0.21 dB, in the runs behind design review finding
+35). The dynamic range row is met at the five corners of the sign-off run
+(60.1 dB at ss_cold), and it misses by 0.06 dB at the crossing
+ff_cold_high (`doc/crossings.rst`). Stretch rows are printed and gate
+nothing, and `doc/design_notes.rst` (Stretch IRR row, Where the trim
+lands) gives what each step towards 30 dB bought.
+
+pwdn high holds every branch off; the datasheet (Power-down) gives the
+current and the wake at each corner, and what the outputs and the trim
+pins need while the filter sleeps.
 
 ![The drawn section](doc/layout.png)
 
@@ -118,7 +134,7 @@ make test         # netlists, layout, unit tests, then signoff run on every conf
 gnuplot is missing, as `.ci/run` installs its packages; anyone else is told
 which package to install. It prints the IRR at 2 MHz and its least from 1.5
 to 2.5 MHz (37.2 and 30.6 dB at tt with the drawn section extracted, in the
-run of 2026-12-22), and draws the passband and the rejected image:
+run of 2026-12-23), and draws the passband and the rejected image:
 
 ![Typical response](doc/typ_response.png)
 
@@ -146,6 +162,7 @@ Other targets:
 | ioutp, ioutn | out | I output, common mode near 1.0 V |
 | qoutp, qoutn | out | Q output |
 | trim0 to trim4 | in | trim code, CMOS levels, 0 to 31 adds 0 to 31 units of 0.40 pF to each node |
+| pwdn | in | power-down, CMOS levels, active high: every branch off; the trim pins must be held through it |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
 A positive-sequence tone has Q lagging I by 90 degrees. The trim code comes
@@ -176,7 +193,7 @@ The project needs these on the machine:
 | `benches/` | one testbench for each figure, as ngspice decks and Tcl |
 | `trim/trim.tcl` | the trim pick |
 | `model/` | the real-number model and its testbench in SystemVerilog, and the sweep script |
-| `lib/` | IRR, -3 dB edges, IM3, noise, phase margin and the start-up judgement |
+| `lib/` | IRR, -3 dB edges, IM3, noise, phase margin, and the start-up and wake judgements |
 | `tests/` | unit tests (`make unit`), and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations, their locked limits and the pending list |
 | `crossings/` | the configuration for `make crossings`, outside CI |
