@@ -601,7 +601,7 @@ the transistors' irr runs are taken, and the row model_band holds the
 largest difference at any point, I and Q apart, at 0.3 dB at tt and
 ss_hot. It reads 0.22 dB at tt and 0.21 dB at ss_hot in the sign-off run.
 At the other corners, which the row does not hold, ``make model-sweep`` of
-2026-12-22 20:34 UTC reads 0.22 dB at ss_cold, 0.19 dB at ff_cold and 0.22
+2026-12-23 00:48 UTC reads 0.22 dB at ss_cold, 0.19 dB at ff_cold and 0.22
 dB at ss_hot_low.
 The array no longer couples each I node to the Q node of the same sign,
 so the coupling pairs of I and Q now have nearly equal phases (0.14 and
