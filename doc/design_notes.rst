@@ -535,6 +535,15 @@ by side.
 The whole ``.ci/run`` on a clean clone at commit f87be84, with an empty
 HOME, took 19 min 49 s on 8 cores (125 min of CPU) on 2026-12-22.
 
+With the wake bench at the five corners and on ten samples at ss_cold,
+and its planted fault, the whole ``.ci/run`` on a clean clone at commit
+241bd91, with an empty HOME, took 20 min 34 s on 8 cores (128 min of CPU)
+on 2026-12-23. The filter's rows took 13 min 13 s of that and its planted
+faults 3 min 57 s. The wake deck's first cut ran 200 us at a step of at
+most 5 ns and took 3 min 23 s at ss_cold on a busy machine; at 20 ns the
+same 200 us took 49 s alone, and the deck now runs 150 us at 20 ns. ``make crossings``, with the wake bench and beside ``make
+test``, took 26 min 7 s.
+
 
 
 Benches
@@ -987,8 +996,9 @@ the wake bench on the extracted sections:
    operating value (0.26 V at ss_cold, 0.59 V at ff_cold), and vcm falls
    from vdd through MNV. With the servo's output mirrors at 2:1 the wake
    read 5.0 us at ss_cold, against 4.5 us at 4:1, and the servo's margin
-   is 79 to 81 degrees (servo bench at tt, ss_hot and ff_cold for 1:1,
-   2:1 and 3:1: 84, 79 and 70 degrees at tt).
+   is 78.7 to 81.1 degrees over the five corners in ``make test`` (servo
+   bench at tt, ss_hot and ff_cold for 1:1, 2:1 and 3:1: 84, 79 and 70
+   degrees at tt).
 
 The design keeps attempt 3 with 2:1 mirrors. In ``make test`` of
 2026-12-23 (invif run ended 00:32 UTC) the power-down current reads 0.018
