@@ -213,8 +213,9 @@ The power-down current is the leakage of the held macro plus what is
 still decaying after 20 us. At ff, 1.98 V, 85 C it reads 0.098 uA, and
 the greatest of ten samples there is 0.106 uA, over the 0.1 uA that the
 row holds at the sign-off corners. A one-off run with a 1 ms sleep at
-that crossing read 0.069 uA at its end, and the same 6.0 us wake as after
-20 us (design notes, Power-down). After the second wake the IRR moved by
+that crossing (``signoff sim`` of 2026-12-23, design notes, Power-down)
+read 0.069 uA at its end, and the same 6.0 us wake as after
+20 us. After the second wake the IRR moved by
 at most 0.005 dB, the differential DC by at most 0.001 mV and the common
 modes by less than 0.001 mV, on every sample of every crossing.
 

@@ -970,7 +970,9 @@ pulse on pwdn. Each quantity is averaged over each tone period: the supply
 current, vcm and each output common mode must settle as in the start-up
 bench, each differential output's DC lie within 10 mV of zero and its
 2 MHz amplitude within 2 % of its final value. The attempts, each a run of
-the wake bench on the extracted sections:
+the wake bench on the extracted sections with bias_gen's schematic
+(``signoff sim`` runs of 2026-12-22 between 22:30 and 23:00 UTC, the deck
+then 200 us long at a step of 5 ns):
 
 1. vbp left floating, as the plan allowed. In power-down the supply drew
    2.8 uA at ss_cold: vbp drifted low, so the replica's load MRF pulled X
@@ -984,7 +986,8 @@ the wake bench on the extracted sections:
    into the output nodes, which crept up by 0.5 mV/us (0.115 uA at
    ss_cold, 0.153 at ss_hot, 0.037 at ss_hot_low). On wake vbp must fall
    1.4 V at ss_cold. With the servo's 1:1 output it fell 0.11 V/us in the
-   start-up bench (1.2 uA into 11 pF), about 12 us for the whole swing,
+   start-up bench at ss_cold (a probe of its run at 22:27 UTC; 1.2 uA into
+   11 pF), about 12 us for the whole swing,
    so the output mirrors went to 4:1 first. The wake then read 4.5 to
    6.5 us (ss_cold the slowest), but the servo's margin fell to 57.8 to
    63.0 degrees over the five corners (72 to 81 before, with 1:1 mirrors
@@ -1018,9 +1021,11 @@ supply power at tt is 1.972 mW. At the crossings the current reaches
 A sleep of a receiver lasts most of a second, far past the bench's
 20 us. A one-off variant of ``benches/wake.sp`` slept 1 ms with the tone
 off, then 20 us with it on (step up to 200 ns; ``signoff sim`` at ss_cold
-and ss_hot, 2026-12-23). At the end of the 1 ms the supply drew 0.0006 uA
-at ss_cold and 0.0082 uA at ss_hot, against 0.022 and 0.036 uA after
-20 us, and both wakes read 5.0 us at ss_cold and 4.5 us at ss_hot (judged
+and ss_hot, and at the crossing ff_hot_high, 2026-12-23 between 00:05 and
+00:35 UTC). At the end of the 1 ms the supply drew 0.0006 uA at ss_cold,
+0.0082 uA at ss_hot and 0.069 uA at ff_hot_high, against 0.022, 0.036 and
+0.098 uA after 20 us, and both wakes read 5.0 us at ss_cold, 4.5 us at
+ss_hot and 6.0 us at ff_hot_high (judged
 by a one-off script with lib/wake.tcl's bands and windows). The
 bias lines rest at the rails, and in these runs the wake did not depend
 on the sleep's length. The variant is not part of CI.
@@ -1031,4 +1036,6 @@ filter wakes. vcm rests at vdd as well.
 
 The deck's step is at most 20 ns (25 points a period) with reltol 1e-4.
 At ss_cold it read the same wake times and currents as at 10 ns and 5 ns,
-and IRR at 2 MHz within 0.05 dB, in half the time of 10 ns.
+and IRR at 2 MHz within 0.05 dB, in half the time of 10 ns (the 200 us
+deck of that time rerun by hand from its ``signoff sim`` run folder with
+the step changed, 2026-12-22).

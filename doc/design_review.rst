@@ -466,7 +466,8 @@ built power-down does with them:
        within 10 mV of zero, each 2 MHz amplitude within 2 % of its
        final value (``lib/wake.tcl``).
      - Rows wake (every corner), wake_mismatch (ten samples at ss_cold)
-       and wake_pulse; ``tests/wake.test`` on a recorded table.
+       and wake_pulse, met in ``make test`` of 2026-12-23 at 5.0, 5.0
+       and 3.95 us at worst; ``tests/wake.test`` on a recorded table.
    * - 40
      - The IRR after the wake had no reference, and a DC offset vanishes
        from a 2 MHz correlation.
@@ -475,7 +476,8 @@ built power-down does with them:
        it and after the second wake; the offsets and common modes are
        compared as period averages.
      - Rows wake_irr (0.2 dB), wake_offset (1 mV) and wake_cm (5 mV) at
-       every corner.
+       every corner, met in ``make test`` of 2026-12-23 at 0.003 dB,
+       0.001 mV and under 0.001 mV at worst.
    * - 41
      - Decoupling drawn later could break the wake.
      - serious
@@ -484,7 +486,8 @@ built power-down does with them:
        that load the servo's 1:1 output slewed vbp too slowly from vdd,
        so vbp is held at vss in power-down (it rises 0.26 to 0.59 V on
        wake) and the servo's output mirrors are 2:1.
-     - Every row of the run, the wake rows among them.
+     - Every row of ``make test`` of 2026-12-23 (invif run ended 00:32
+       UTC), the wake rows among them, with those loads.
    * - 42
      - "No re-trim after a wake" holds only if the trim pins survive the
        sleep.

@@ -8,6 +8,7 @@ namespace eval startup {
 
     # wrdata order of the start-up deck; every vector has its own time column
     variable vectors {idd vcm cm_i1 cm_q1 cm_i2 cm_q2 cm_i3 cm_q3 dm_i1 dm_q1 dm_i2 dm_q2 dm_i3 dm_q3}
+    variable commons {cm_i1 cm_q1 cm_i2 cm_q2 cm_i3 cm_q3}
 
     # Supply current of the whole filter at 27 C with nominal resistors:
     # 18 units of 53 uA, 6 cmfb of 2 core currents, and in bias_gen the core,
@@ -95,15 +96,43 @@ proc startup::entry {times values centre band} {
     return [expr {$ta + ($da - $band) / ($da - $db) * ($tb - $ta)}]
 }
 
+# Faults of a settled state, a dict with idd, vcm and each output common
+# mode: the supply current against the design at the corner, vcm in its
+# range and each common mode near vcm. The wake judgement uses it too.
+proc startup::state_faults {state temp res} {
+    variable idd_window
+    variable vcm_range
+    variable cm_window
+    variable commons
+    set faults {}
+    set design [design_current $temp $res]
+    set idd [dict get $state idd]
+    if {abs($idd - $design) > $idd_window * $design} {
+        lappend faults [format "supply current %.4g A outside %.4g A +/- %g %%" \
+                $idd $design [expr {100 * $idd_window}]]
+    }
+    set vcm [dict get $state vcm]
+    lassign $vcm_range vcm_low vcm_high
+    if {$vcm < $vcm_low || $vcm > $vcm_high} {
+        lappend faults [format "vcm %.4g V outside %g to %g V" $vcm $vcm_low $vcm_high]
+    }
+    foreach name $commons {
+        set offset [expr {[dict get $state $name] - $vcm}]
+        if {abs($offset) > $cm_window} {
+            lappend faults [format "%s %.4g V is %+.1f mV from vcm" \
+                    $name [dict get $state $name] [expr {1e3 * $offset}]]
+        }
+    }
+    return $faults
+}
+
 # Returns a dict: settle_us, idd, the designed current, the largest output
 # common-mode error against vcm (signed, and its vector), and the faults
 # found in the final state. Any fault makes settle_us the whole run after the ramp.
 proc startup::judge {rows temp res} {
     variable ramp_end
     variable stop
-    variable idd_window
-    variable vcm_range
-    variable cm_window
+    variable commons
     variable idd_band
     variable voltage_band
 
@@ -118,29 +147,17 @@ proc startup::judge {rows temp res} {
     }
 
     # absolute checks of the final state
-    set faults {}
+    set faults [state_faults $final $temp $res]
     set design [design_current $temp $res]
     set idd [dict get $final idd]
-    if {abs($idd - $design) > $idd_window * $design} {
-        lappend faults [format "supply current %.4g A outside %.4g A +/- %g %%" \
-                $idd $design [expr {100 * $idd_window}]]
-    }
     set vcm [dict get $final vcm]
-    lassign $vcm_range vcm_low vcm_high
-    if {$vcm < $vcm_low || $vcm > $vcm_high} {
-        lappend faults [format "vcm %.4g V outside %g to %g V" $vcm $vcm_low $vcm_high]
-    }
     set cm_error 0.0
     set cm_worst ""
-    foreach name {cm_i1 cm_q1 cm_i2 cm_q2 cm_i3 cm_q3} {
+    foreach name $commons {
         set offset [expr {[dict get $final $name] - $vcm}]
         if {$cm_worst eq "" || abs($offset) > abs($cm_error)} {
             set cm_error $offset
             set cm_worst $name
-        }
-        if {abs($offset) > $cm_window} {
-            lappend faults [format "%s %.4g V is %+.1f mV from vcm" \
-                    $name [dict get $final $name] [expr {1e3 * $offset}]]
         }
     }
 

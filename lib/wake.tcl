@@ -12,10 +12,11 @@ namespace eval wake {
     variable period 0.5e-6
     variable stop 150e-6
 
-    # wrdata order of the deck, one time column first (wr_singlescale)
-    variable vectors {idd vcm cm_i1 cm_q1 cm_i2 cm_q2 cm_i3 cm_q3 dm_i1 dm_q1 dm_i2 dm_q2 dm_i3 dm_q3}
+    # wrdata order of the deck, the start-up deck's vectors with one time
+    # column first (wr_singlescale)
+    variable vectors $startup::vectors
     variable outputs {dm_i1 dm_q1 dm_i2 dm_q2 dm_i3 dm_q3}
-    variable commons {cm_i1 cm_q1 cm_i2 cm_q2 cm_i3 cm_q3}
+    variable commons $startup::commons
 
     # windows in seconds: the state after the ramp and after the second
     # wake (positive sequence), the negative sequence after each, and the
@@ -34,9 +35,9 @@ namespace eval wake {
     }
 
     # bands: the start-up bench's, and for the tone 2 % of its final amplitude
-    variable idd_band 0.02
-    variable voltage_band 0.010
-    variable dc_band 0.010
+    variable idd_band $startup::idd_band
+    variable voltage_band $startup::voltage_band
+    variable dc_band $startup::voltage_band
     variable amplitude_band 0.02
 }
 
@@ -242,7 +243,6 @@ proc wake::amplitude {record name} {
 # wake then takes its whole segment.
 proc wake::judge_wake {records fall end final temp res} {
     variable period
-    variable vectors
     variable outputs
     variable commons
     variable idd_band
@@ -251,26 +251,14 @@ proc wake::judge_wake {records fall end final temp res} {
     variable amplitude_band
 
     set last_state [average $records $final]
-    set faults {}
+    set idd [get $last_state idd]
 
     # the final state against the start-up bench's windows
-    set design [startup::design_current $temp $res]
-    set idd [get $last_state idd]
-    if {abs($idd - $design) > $startup::idd_window * $design} {
-        lappend faults [format "supply current %.4g A outside %.4g A +/- %g %%" \
-                $idd $design [expr {100 * $startup::idd_window}]]
+    set state {}
+    foreach name [list idd vcm {*}$commons] {
+        dict set state $name [get $last_state $name]
     }
-    set vcm [get $last_state vcm]
-    lassign $startup::vcm_range vcm_low vcm_high
-    if {$vcm < $vcm_low || $vcm > $vcm_high} {
-        lappend faults [format "vcm %.4g V outside %g to %g V" $vcm $vcm_low $vcm_high]
-    }
-    foreach name $commons {
-        set offset [expr {[get $last_state $name] - $vcm}]
-        if {abs($offset) > $startup::cm_window} {
-            lappend faults [format "%s is %+.1f mV from vcm" $name [expr {1e3 * $offset}]]
-        }
-    }
+    set faults [startup::state_faults $state $temp $res]
 
     # the last period out of band, from the period holding the fall
     set first [expr {int(floor($fall / $period + 1e-9))}]

@@ -173,6 +173,73 @@ test wake-5.2 {the post script fails without the deck's table} -body {
     file delete -force $folder
 } -result {1 1}
 
+# The deck's piecewise-linear sources as lists of {time value}, {vdd} as 1
+proc deck_pwl {name} {
+    set channel [open [file join $::root benches wake.sp] r]
+    set text [regsub -all {\n\+} [read $channel] " "]
+    close $channel
+    if {![regexp -line "^$name \\S+ \\S+ pwl\\((\[^)\]*)\\)" $text -> body]} {
+        error "no pwl source $name in wake.sp"
+    }
+    set points {}
+    foreach {t v} [string map [list u e-6 "{vdd}" 1] $body] {
+        lappend points [list $t $v]
+    }
+    return $points
+}
+
+# Times at which a source steps from below half to above (rise) or back
+proc deck_edges {points level direction} {
+    set edges {}
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        lassign $a ta va
+        lassign $b tb vb
+        if {$direction eq "rise" && $va < $level && $vb > $level} { lappend edges $ta }
+        if {$direction eq "fall" && $va > $level && $vb < $level} { lappend edges $ta }
+    }
+    return $edges
+}
+
+test wake-6.1 {the deck sleeps where the judgement looks for sleeps and wakes} -body {
+    set pwdn [deck_pwl VPD]
+    set rises [deck_edges $pwdn 0.5 rise]
+    set falls [deck_edges $pwdn 0.5 fall]
+    set expected_falls [lmap {name spec} $wake::wakes {lindex $spec 0}]
+    set sleep_ends [lmap window $wake::sleeps {lindex $window 1}]
+    list [lmap t $falls {format %.2f [expr {1e6 * $t}]}] \
+         [lmap t $expected_falls {format %.2f [expr {1e6 * $t}]}] \
+         [lmap t [lrange $falls 0 1] {format %.2f [expr {1e6 * $t}]}] \
+         [lmap t $sleep_ends {format %.2f [expr {1e6 * $t}]}] \
+         [lmap t [lrange $rises 0 1] {format %.2f [expr {1e6 * ($t + 20e-6)}]}]
+} -result {{60.00 100.00 135.05} {60.00 100.00 135.05} {60.00 100.00} {60.00 100.00} {60.00 100.00}}
+
+test wake-6.2 {each sequence window lies inside that sequence in the deck} -body {
+    set seq [deck_pwl VSEQ]
+    set result {}
+    foreach {window sign} [list $wake::ramp_pos 1 $wake::ramp_neg -1 $wake::second_pos 1 $wake::second_neg -1] {
+        lassign $window t0 t1
+        set inside 1
+        foreach a [lrange $seq 0 end-1] b [lrange $seq 1 end] {
+            lassign $a ta va
+            lassign $b tb vb
+            # any point of the source within the window must hold the sign
+            if {$tb > $t0 && $ta < $t1 && ($va != $sign || $vb != $sign)} {
+                set inside 0
+            }
+        }
+        lappend result $inside
+    }
+    set result
+} -result {1 1 1 1}
+
+test wake-6.3 {the deck stops where the judgement ends} -body {
+    set channel [open [file join $root benches wake.sp] r]
+    set text [read $channel]
+    close $channel
+    regexp -line {^tran \S+ (\S+)u } $text -> stop
+    expr {abs($stop * 1e-6 - $wake::stop) < 1e-12}
+} -result 1
+
 test wake-5.3 {a window that is not whole periods is refused} -body {
     wake::span 36.2e-6 40e-6
 } -returnCodes error -match glob -result {*not a whole number of periods*}
