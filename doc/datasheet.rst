@@ -462,6 +462,14 @@ centre frequency. One code serves all twelve nodes, because the five
 trim pins are shared by the three sections.
 
 The code comes from the tester, and ``trim/trim.tcl`` is the procedure.
+It is picked at the temperature and supply where the filter runs:
+every bench picks it at the corner where it measures, and the
+centre-frequency figures of this datasheet, row fc_trimmed among them,
+hold for such a code. A code picked once and held lets the centre
+frequency move with R C: at ss with high passives and 1.62 V it falls by
+5.0 to 5.1 % from -20 to 85 C at every code (fc_codes bench, ``signoff
+sim`` at ss_cold and at ss_hot on 2026-12-23, 13:28 UTC, extracted
+section), so the code is picked again after the temperature has moved.
 At each code from 0 to 31 the tester drives a positive-sequence 2 MHz
 tone on both inputs (Q lagging I by 90 degrees, through the source
 impedance) and measures the phase of the differential I output against
@@ -530,7 +538,7 @@ below). In its runs of 2026-12-23 one code step moves the centre frequency
 by 1.4 to 3.6 % at the two codes on either side of 2 MHz, and by 1.3 to
 3.6 % over the whole range, the largest steps at the low codes. A trimmed
 part therefore lands within about half a step of 2 MHz. The largest error
-after trim in the sign-off run is 1.19 %, at tt.
+after trim at that corner in the sign-off run is 1.19 %, at tt.
 
 Model
 -----

@@ -29,6 +29,15 @@ def read_toml(path):
         raise InputError(f"{relative(path)} does not parse: {error}")
 
 
+# Conditions of the benches that a locked row's description leaves out, added
+# after it in the project's words: the trim code is picked at the corner where
+# the fc bench measures, and the startup deck ramps vdd over 10 us
+CONDITIONS = {
+    "fc_trimmed": "with the code picked at that corner",
+    "startup": "after a 10 us ramp, the only ramp simulated",
+}
+
+
 # Rows and corners of one configuration, the locked limits first
 def configuration(config_path):
     config = read_toml(config_path)
@@ -46,6 +55,12 @@ def configuration(config_path):
             rows.append(spec)
     corners = [corner["name"] for corner in limits.get("corner", []) + config.get("corner", [])]
     return {"rows": rows, "corners": corners}
+
+
+def description(row):
+    if row["name"] in CONDITIONS:
+        return f"{row['about']}, {CONDITIONS[row['name']]}"
+    return row["about"]
 
 
 def read_report(run):
@@ -157,7 +172,7 @@ def table_rows(run, setup, values, figures):
     for row in setup["rows"]:
         measured = values.get(row["name"], [])
         if not measured:
-            result.append([row["name"], row["about"], limit_text(row), "", "", "", "", "", "", "not measured"])
+            result.append([row["name"], description(row), limit_text(row), "", "", "", "", "", "", "not measured"])
             continue
         bench = row["figure"].split(".")[0]
         numbers = [value for _, value in measured]
@@ -177,7 +192,7 @@ def table_rows(run, setup, values, figures):
             tt_text = f"{number(min(at_tt, key=lambda value: margin(row, value)))} {row['unit']} (worst sample)"
         netlists = sorted({netlist_of(run, bench, where) for where, _ in measured})
         status = "met" if all(margin(row, value) >= 0 for value in numbers) else "missed"
-        result.append([row["name"], row["about"], limit_text(row),
+        result.append([row["name"], description(row), limit_text(row),
                        f"{number(min(numbers))} {row['unit']}", tt_text,
                        f"{number(max(numbers))} {row['unit']}",
                        f"{worst_where} ({number(worst_value)})", coverage(measured),
@@ -224,6 +239,9 @@ def main():
             end, figures = read_report(run)
             sources.append((run, end))
             rows += table_rows(run, setup, read_values(run, setup), figures)
+        unknown = sorted(set(CONDITIONS) - {cells[0] for cells in rows})
+        if unknown:
+            raise InputError(f"CONDITIONS names {', '.join(unknown)}, which no configuration has as a row")
         write_table(arguments.output, sources, rows)
     except (InputError, OSError) as error:
         print(f"datasheet_table.py: {error}", file=sys.stderr)

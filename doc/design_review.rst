@@ -496,3 +496,23 @@ built power-down does with them:
        the trim pins through power-down.
      - Not covered yet: trim_search's testbench case in which the code
        survives a pwdn cycle comes with the self-trim work.
+
+Review of the documents
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 43
+     - The centre-frequency and start-up figures did not name the trim
+       corner and the supply ramp behind them.
+     - minor
+     - The README and the datasheet name both: a code picked where the
+       filter runs, a 10 us ramp.
+     - The documents alone.

@@ -52,14 +52,14 @@ at ss_hot_low and at ss_cold.
 | Least IRR, 1.5 to 2.5 MHz | at least 25 dB | 30.2 dB | ss_hot_low | five corners |
 | Least IRR, 1.5 to 2.5 MHz, mismatch | at least 25 dB | 30.1 dB | ss_cold, sample 6 | ten samples at each of the first four |
 | Stretch: the same, at least 30 dB | at least 30 dB | 30.07 dB (met) | ss_cold, sample 6 | ten samples at each of the first four |
-| Centre frequency error after trim | at most 3 % | 1.19 % | tt | five corners |
+| Centre frequency error after trim at that corner | at most 3 % | 1.19 % | tt | five corners |
 | Trim reach past 2 MHz | at least 0 % | 7.1 % | ff_cold | five corners |
 | In-band IM3, 1.9 and 2.1 MHz, 150 mVpp each | at most -40 dBc | -42.8 dBc | ss_cold | five corners |
 | Input-referred noise, 1.5 to 2.5 MHz | at most 80 uVrms | 76.7 uVrms | ss_hot | five corners |
 | Supply power | at most 2 mW | 1.97 mW | tt | tt |
 | Stretch: dynamic range | at least 60 dB | 60.1 dB (met) | ss_cold | five corners |
 | CMFB phase margin | at least 55 deg | 62.1 deg | ff_cold | five corners |
-| Start-up after the supply ramp | at most 50 us | 8.3 us | ss_cold | five corners |
+| Start-up after a 10 us supply ramp | at most 50 us | 8.3 us | ss_cold | five corners |
 | Model against transistors, IRR at 2 MHz | at most 2 dB | 0.013 dB | tt | tt |
 | One section alone, least IRR, mismatch at tt | at least 8.34 dB | 10.2 dB | tt, sample 9 | ten samples at tt |
 
@@ -74,7 +74,7 @@ The project adds rows of its own to the same runs:
 | Passband gain with 2 pF on each output | -1.5 to 1.5 dB | -0.53 to +0.76 dB | ss_hot_low, ff_cold | five corners |
 | Output common mode against vcm after start-up | at most 40 mV | 5.5 mV | ss_hot_low | five corners |
 | The same, mismatch | at most 40 mV | 29.1 mV | ss_cold, sample 8 | ten samples at each of the first four |
-| Start-up after the supply ramp, mismatch | at most 50 us | 9.9 us | ss_cold, sample 9 | ten samples at each of the first four |
+| Start-up after a 10 us supply ramp, mismatch | at most 50 us | 9.9 us | ss_cold, sample 9 | ten samples at each of the first four |
 | Phase margin of the servo that sets vbp | at least 55 deg | 78.7 deg | ff_cold | five corners |
 | Supply current in power-down | at most 0.1 uA | 0.036 uA | ss_hot | five corners |
 | Wake after 20 us of power-down, the slower of two | at most 10 us | 5.0 us | ss_cold | five corners |
