@@ -21,12 +21,12 @@ trim, shared by all twelve integrator output nodes, sets it back to 2 MHz.
 
 Every figure below names the run it comes from. "The sign-off run" is the
 whole ``signoff run`` of ``signoff/invif.toml`` that ended on 2026-12-23
-at 00:32 UTC (``make test``), in which all three sections are the drawn
-section, extracted with its wiring capacitance, and bias_gen and the
-top-level netlist are schematics with estimated loads on the bias and
-trim lines: wire, and on vbp and vcm 9 pF each, the decoupling budget of
-the drawn macro. invif and complex_section were SIGNOFF PASS in that run, and
-bias_gen and macro, which are not drawn yet, SIGNOFF OPEN with their one
+at 14:20 UTC (``.ci/run`` on a clean clone at commit 3fd70fe), in which
+all three sections are the drawn section, extracted with its wiring
+capacitance, and bias_gen and the top-level netlist are schematics with
+estimated loads on the bias and trim lines: wire, and on vbp and vcm 9 pF
+each, the decoupling budget of the drawn macro. invif and complex_section
+were SIGNOFF PASS in that run, and bias_gen and macro, which are not drawn yet, SIGNOFF OPEN with their one
 row each in ``signoff/pending``.
 
 Place in the receiver
@@ -345,7 +345,7 @@ together with the array. A larger load therefore costs trim reach at the
 slow corners. Each output pin may carry up to 2 pF to vss. At that load
 the project's rows fc_reach_2pf, irr_2pf and passband_gain_2pf hold at
 every corner, and in the sign-off run the least trim reach is 4.3 % (at
-ss_hot, against 7.1 % at 1 pF), the least IRR 30.1 dB and the gain -0.51
+ss_hot, against 7.1 % at 1 pF), the least IRR 30.1 dB and the gain -0.53
 to +0.76 dB.
 
 The differential output impedance of the I output after trim, with the
@@ -455,21 +455,20 @@ Trim
 
 The centre frequency moves with R C over process and temperature. At
 code 11, which centres the filter at tt, it runs from 1.56 MHz at ss_hot
-to 2.68 MHz at ff_cold (fc_codes bench, ``signoff sim`` runs of
-2026-12-23 on the extracted section). The trim adds 0 to 31 units of
+to 2.68 MHz at ff_cold (fc_codes bench, ``make fc-codes`` of 2026-12-23
+14:27 UTC on the extracted section). The trim adds 0 to 31 units of
 0.40 pF to every integrator output node, so a higher code lowers the
 centre frequency. One code serves all twelve nodes, because the five
 trim pins are shared by the three sections.
 
 The code comes from the tester, and ``trim/trim.tcl`` is the procedure.
 It is picked at the temperature and supply where the filter runs:
-every bench picks it at the corner where it measures, and the
-centre-frequency figures of this datasheet, row fc_trimmed among them,
-hold for such a code. A code picked once and held lets the centre
-frequency move with R C: at ss with high passives and 1.62 V it falls by
-5.0 to 5.1 % from -20 to 85 C at every code (fc_codes bench, ``signoff
-sim`` at ss_cold and at ss_hot on 2026-12-23, 13:28 UTC, extracted
-section), so the code is picked again after the temperature has moved.
+every bench picks it at the corner where it measures, and every figure
+after trim in this datasheet, row fc_trimmed among them, holds for such a
+code. A code picked once and held lets the centre frequency move with
+R C: at ss with high passives and 1.62 V it falls by 5.0 to 5.1 % from
+-20 to 85 C at every code (ss_cold against ss_hot in the same fc_codes
+run), so the code is picked again after the temperature has moved.
 At each code from 0 to 31 the tester drives a positive-sequence 2 MHz
 tone on both inputs (Q lagging I by 90 degrees, through the source
 impedance) and measures the phase of the differential I output against
@@ -534,9 +533,9 @@ as the midpoint of the -3 dB edges of the positive-sequence gain:
      - 2.012
 
 The fc_codes bench sweeps the same filter at every code (see the plot
-below). In its runs of 2026-12-23 one code step moves the centre frequency
-by 1.4 to 3.6 % at the two codes on either side of 2 MHz, and by 1.3 to
-3.6 % over the whole range, the largest steps at the low codes. A trimmed
+below). In the fc_codes run named above one code step moves the centre
+frequency by 1.4 to 3.6 % at the two codes on either side of 2 MHz, and
+by 1.3 to 3.6 % over the whole range, the largest steps at the low codes. A trimmed
 part therefore lands within about half a step of 2 MHz. The largest error
 after trim at that corner in the sign-off run is 1.19 %, at tt.
 
@@ -670,8 +669,8 @@ Plots
 .. figure:: fc_codes.png
 
    Centre frequency of the untrimmed filter at every trim code and
-   corner, from the fc_codes bench (``make fc-codes``, ``signoff sim`` runs
-   of 2026-12-23 on the extracted section). 2 MHz lies inside the range at
+   corner, from the fc_codes bench (``make fc-codes`` of 2026-12-23
+   14:27 UTC on the extracted section). 2 MHz lies inside the range at
    every corner.
 
 .. figure:: layout.png

@@ -544,6 +544,14 @@ most 5 ns and took 3 min 23 s at ss_cold on a busy machine; at 20 ns the
 same 200 us took 49 s alone, and the deck now runs 150 us at 20 ns. ``make crossings``, with the wake bench and beside ``make
 test``, took 26 min 7 s.
 
+The whole ``.ci/run`` on a clean clone at commit 3fd70fe, with an empty
+HOME, took 51 min 2 s on 8 cores (323 min of CPU) on 2026-12-23, with
+the same benches, decks and corners as at 241bd91; only documents and one
+row's description changed in between, and every figure of the datasheet's
+rows table came out as in the sign-off run that ended 00:32 UTC. Each
+ngspice run kept one thread (``set num_threads=1`` in its deck). The cause
+of the longer time was not found.
+
 
 
 Benches

@@ -510,9 +510,9 @@ Review of the documents
      - Fix, or reason for none
      - Covered by
    * - 43
-     - The centre-frequency and start-up figures did not name the trim
-       corner and the supply ramp behind them.
+     - Centre-frequency and start-up figures named neither the trim
+       corner nor the supply ramp.
      - minor
-     - The README and the datasheet name both: a code picked where the
-       filter runs, a 10 us ramp.
-     - The documents alone.
+     - Both named in the README and the datasheet.
+     - ``make fc-codes`` of 2026-12-23 14:27 UTC (the held-code figure);
+       the 10 us ramp of ``benches/startup.sp``.

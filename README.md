@@ -29,10 +29,10 @@ sets the centre frequency.
 
 ## Results
 
-From `make test` on 2026-12-23, whose `signoff run` of `signoff/invif.toml`
-ended at 00:32 UTC (32 min 17 s for the whole `make test` on 8 cores, run
-beside `make crossings`; see `doc/design_notes.rst`, Run time, for the
-time of `.ci/run` alone). invif and complex_section are SIGNOFF PASS.
+From `.ci/run` on a clean clone at commit 3fd70fe on 2026-12-23, whose
+`signoff run` of `signoff/invif.toml` ended at 14:20 UTC (51 min 2 s for
+the whole `.ci/run` on 8 cores; see `doc/design_notes.rst`, Run time).
+invif and complex_section are SIGNOFF PASS.
 bias_gen and macro are SIGNOFF OPEN, because neither is drawn yet and each
 has its one row in `signoff/pending`. Every section of the filter is the
 drawn section, extracted with its wiring capacitance (`make layout`).
